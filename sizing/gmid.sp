@@ -13,13 +13,13 @@ vdp dp 0 {1.2-vds}
 xp dp gp vdd vdd sg13_lv_pmos w=10u l={lch}
 
 .control
-save all @n.xn.nsg13_lv_nmos[gm] @n.xn.nsg13_lv_nmos[gds] @n.xn.nsg13_lv_nmos[cgg] @n.xp.nsg13_lv_pmos[gm] @n.xp.nsg13_lv_pmos[gds] @n.xp.nsg13_lv_pmos[cgg]
 set wr_singlescale
 set wr_vecnames
 option numdgt=5
 foreach len 0.13u 0.3u 0.5u 1u 2u 4u
   alterparam lch = $len
   reset
+  save all @n.xn.nsg13_lv_nmos[gm] @n.xn.nsg13_lv_nmos[gds] @n.xn.nsg13_lv_nmos[cgg] @n.xp.nsg13_lv_pmos[gm] @n.xp.nsg13_lv_pmos[gds] @n.xp.nsg13_lv_pmos[cgg]
   dc vgn 0.05 1.0 0.01
   let idn = -i(vdn)
   let idp = i(vdp)
