@@ -3,9 +3,9 @@
 * of the units and twice the capacitance.
 .subckt cmfb outp outn vref cmfb vbn en0 en1 en2 en3 en4 en5 en6 en7 vdd vss sense=1
 
-* differential-difference sense, 0.26 uA a device per unit of sense (gm/ID about 20)
-xtaila ta vbn vss vss sg13_lv_nmos w={0.4u*sense} l=8u
-xtailb tb vbn vss vss sg13_lv_nmos w={0.4u*sense} l=8u
+* differential-difference sense, 0.25 uA a device per unit of sense (gm/ID about 20)
+xtaila ta vbn vss vss sg13_lv_nmos w={0.6u*sense} l=8u
+xtailb tb vbn vss vss sg13_lv_nmos w={0.6u*sense} l=8u
 xa1 sx outp ta vss sg13_lv_nmos w={1u*sense} l=1u
 xa2 sy vref ta vss sg13_lv_nmos w={1u*sense} l=1u
 xb1 sx outn tb vss sg13_lv_nmos w={1u*sense} l=1u
@@ -30,7 +30,7 @@ xinvp0 enb0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw0 s0 enb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd0 cmfb cmfb s0 vdd sg13_lv_pmos w=0.6u l=4u
 xk0 cmfb en0 k0 vss sg13_lv_nmos w=2u l=0.5u
-xs0 k0 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs0 k0 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 1
 xinvn1 enb1 en1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -38,7 +38,7 @@ xinvp1 enb1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw1 s1 enb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd1 cmfb cmfb s1 vdd sg13_lv_pmos w=0.6u l=4u
 xk1 cmfb en1 k1 vss sg13_lv_nmos w=2u l=0.5u
-xs1 k1 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs1 k1 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 2
 xinvn2 enb2 en2 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -46,7 +46,7 @@ xinvp2 enb2 en2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw2 s2 enb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd2 cmfb cmfb s2 vdd sg13_lv_pmos w=0.6u l=4u
 xk2 cmfb en2 k2 vss sg13_lv_nmos w=2u l=0.5u
-xs2 k2 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs2 k2 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 3
 xinvn3 enb3 en3 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -54,7 +54,7 @@ xinvp3 enb3 en3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw3 s3 enb3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd3 cmfb cmfb s3 vdd sg13_lv_pmos w=0.6u l=4u
 xk3 cmfb en3 k3 vss sg13_lv_nmos w=2u l=0.5u
-xs3 k3 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs3 k3 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 4
 xinvn4 enb4 en4 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -62,7 +62,7 @@ xinvp4 enb4 en4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw4 s4 enb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd4 cmfb cmfb s4 vdd sg13_lv_pmos w=0.6u l=4u
 xk4 cmfb en4 k4 vss sg13_lv_nmos w=2u l=0.5u
-xs4 k4 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs4 k4 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 5
 xinvn5 enb5 en5 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -70,7 +70,7 @@ xinvp5 enb5 en5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw5 s5 enb5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd5 cmfb cmfb s5 vdd sg13_lv_pmos w=0.6u l=4u
 xk5 cmfb en5 k5 vss sg13_lv_nmos w=2u l=0.5u
-xs5 k5 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs5 k5 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 6
 xinvn6 enb6 en6 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -78,7 +78,7 @@ xinvp6 enb6 en6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw6 s6 enb6 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd6 cmfb cmfb s6 vdd sg13_lv_pmos w=0.6u l=4u
 xk6 cmfb en6 k6 vss sg13_lv_nmos w=2u l=0.5u
-xs6 k6 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs6 k6 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 * slice 7
 xinvn7 enb7 en7 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -86,6 +86,6 @@ xinvp7 enb7 en7 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsw7 s7 enb7 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd7 cmfb cmfb s7 vdd sg13_lv_pmos w=0.6u l=4u
 xk7 cmfb en7 k7 vss sg13_lv_nmos w=2u l=0.5u
-xs7 k7 vbn vss vss sg13_lv_nmos w=0.5u l=8u
+xs7 k7 vbn vss vss sg13_lv_nmos w=0.75u l=8u
 
 .ends cmfb

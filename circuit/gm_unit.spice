@@ -6,8 +6,8 @@
 xmp outn inp tail vss sg13_lv_nmos w=1.5u l=4u
 xmn outp inn tail vss sg13_lv_nmos w=1.5u l=4u
 
-* tail, 2.6 uA at gm/ID 7.7, WL = 16 um2 for sigma(gm) under 0.6%
-xmt tail vtail vss vss sg13_lv_nmos w=2u l=8u
+* tail, 2.5 uA at gm/ID 6.5, WL = 24 um2 for sigma(gm) under 0.6% at ss, -40 C
+xmt tail vtail vss vss sg13_lv_nmos w=3u l=8u
 
 * loads, half on vbp and half on vcmfb so the common-mode loop can slew a node
 * 0.65 uA each at gm/ID about 8, L = 4 um for output resistance
@@ -20,5 +20,5 @@ xlcn outn vcm vdd vdd sg13_lv_pmos w=0.6u l=4u
 * It conducts only while the unit is off, so the input capacitance holds.
 xdp vdd inp dtail vss sg13_lv_nmos w=1.5u l=4u
 xdn vdd inn dtail vss sg13_lv_nmos w=1.5u l=4u
-xdt dtail vdummy vss vss sg13_lv_nmos w=2u l=8u
+xdt dtail vdummy vss vss sg13_lv_nmos w=3u l=8u
 .ends gm_unit
