@@ -23,19 +23,21 @@ xrcp inp vref vss rhigh w=0.5u l=90u
 xrcn inn vref vss rhigh w=0.5u l=90u
 
 * integrating capacitors with their lead resistors
-* Totals a side, devices and wiring included: C2 = 6.46 pF, and C1 = 3.80 pF
+* Totals a side, devices and wiring included: C2 = 6.26 pF, and C1 = 3.69 pF
 * for C1/C2 = 0.5 (1 + 6/A0) at the measured unit A0 of 34. Devices add
 * about 0.55 pF on node 1 and 0.30 pF on node 2.
-* Each rppd lead gives the 1.3 degrees of lead at 4 MHz that cancel a unit's
-* measured excess phase (325 and 154 Ohm).
-xc1p n1p c1p cap_cmim w=46.5u l=46.5u
-xc1n n1n c1n cap_cmim w=46.5u l=46.5u
-xr1p c1p vss vss rppd w=2u l=2.2u
-xr1n c1n vss vss rppd w=2u l=2.2u
-xc2p outp c2p cap_cmim w=64u l=64u
-xc2n outn c2n cap_cmim w=64u l=64u
-xr2p c2p vss vss rppd w=4u l=2.1u
-xr2n c2n vss vss rppd w=4u l=2.1u
+* The rppd leads (120 and 62 Ohm) cancel the units' excess phase. Set from
+* the 1.3 degrees of lag at 4 MHz alone (295 and 154 Ohm) they overcorrected
+* the cutoff at code 7 by 1.7% at ss, so they were trimmed to 0.4 of that
+* on the ac bench at ss, where the cutoff ratio is judged.
+xc1p n1p c1p cap_cmim w=45.7u l=45.7u
+xc1n n1n c1n cap_cmim w=45.7u l=45.7u
+xr1p c1p vss vss rppd w=4u l=1.55u
+xr1n c1n vss vss rppd w=4u l=1.55u
+xc2p outp c2p cap_cmim w=63u l=63u
+xc2n outn c2n cap_cmim w=63u l=63u
+xr2p c2p vss vss rppd w=8u l=1.64u
+xr2n c2n vss vss rppd w=8u l=1.64u
 
 * estimated wiring of the two nodes across four arrays
 xw1p n1p vss cparasitic c=40f

@@ -1,0 +1,52 @@
+# torgm build and checks
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt_1p20V_27C
+export PDK ?= ihp-sg13g2
+export TMPDIR ?= /tmp
+
+.PHONY: all logic filter gmid review check test signoff pending clean
+
+all: logic
+
+# controller as kit standard cells, finished as a SPICE subcircuit
+logic: build/torgm_ctrl.spice
+
+build/torgm_ctrl.spice: rtl/torgm_ctrl.sv scripts/torgm_ctrl_synth.tcl scripts/finish_netlist.py
+	mkdir -p build
+	yosys -q -c scripts/torgm_ctrl_synth.tcl -l build/torgm_ctrl.yosys.log
+	$(PYTHON) scripts/finish_netlist.py build/torgm_ctrl.json -o $@
+
+# the filter at the typical corner, cutoff and Q at each code
+filter: logic
+	$(SIGNOFF) sim signoff/torgm.toml ac --corner $(CORNER)
+
+# gm/ID tables of the kit's lv devices, for hand sizing
+gmid:
+	mkdir -p build/gmid
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gmid/
+	cd build/gmid && ngspice -b $(CURDIR)/sizing/gmid.sp > gmid.log
+
+# design-review runs: unit figures (with the unit-gm spread at ss) and
+# operating points
+review: logic
+	$(SIGNOFF) sim signoff/torgm.toml unit --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C --samples 40
+	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C
+
+# everything CI runs: build, the project's own tests, then sign-off
+check: logic test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

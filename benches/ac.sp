@@ -1,0 +1,58 @@
+ac bench: cutoff and Q of the whole circuit at every code
+.param clocked=0 code=0
+.include ../circuit/biquad.spice
+.include ../circuit/torgm.spice
+.include torgm_env.spice
+
+* differential input at 0.7 V from 1 kOhm a side
+vsp sp 0 dc 0.7 ac 0.5
+vsn sn 0 dc 0.7 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+
+vten tens 0 0
+rten tens test_en 1k
+
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+
+* The cutoff is the -3 dB point against the code's own DC gain, and Q is
+* |H(f90)|/|H(0)| of node 2, where f90 is the frequency at -90 degrees.
+* The first Newton attempt from zero never converged on this circuit, so the
+* operating point starts with gmin stepping.
+.option noopiter
+.control
+save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n) v(vdd)
+* The code pins are switched with alter, which keeps the circuit loaded.
+op
+let vddv = v(vdd)
+set vddval = $&vddv
+foreach c 0 1 2 3 4 5 6 7
+  let bits = vector(3)
+  let bits[0] = $c % 2
+  let bits[1] = floor($c / 2) % 2
+  let bits[2] = floor($c / 4)
+  foreach b 0 1 2
+    if bits[$b] = 1
+      alter vcode$b dc = $vddval
+    else
+      alter vcode$b dc = 0
+    end
+  end
+  ac dec 50 10e3 40e6
+  let hdb = db(v(outp) - v(outn))
+  let h0 = hdb[0]
+  let h3 = h0 - 3
+  meas ac fc when hdb=h3
+  let fcm = fc / 1e6
+  let h2 = v(xdut.n2p) - v(xdut.n2n)
+  let h2db = db(h2)
+  let ph2 = 180 / pi * cph(h2)
+  meas ac f90 when ph2=-90
+  meas ac h90 find h2db at=f90
+  let q = 10^((h90 - h2db[0]) / 20)
+  echo "fc_c$c = $&fcm"
+  echo "q = $&q"
+  echo "gain_db_c$c = $&h0"
+end
+.endc
+.end

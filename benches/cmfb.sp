@@ -1,0 +1,54 @@
+cmfb bench: loop gain of both common-mode loops at codes 0 and 7
+.param clocked=0 code=0
+.include ../circuit/biquad.spice
+.include torgm_env.spice
+
+vsp sp 0 dc 0.7
+vsn sn 0 dc 0.7
+rsp sp inp 1k
+rsn sn inn 1k
+vten tens 0 0
+rten tens test_en 1k
+
+* the top level rebuilt from its blocks, each common-mode loop opened by a
+* series injection between the cmfb output and the loads it drives
+xctrl clk test_en code0 code1 code2 pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7 vdd 0 torgm_ctrl
+xbias ibias vbn vbp vbn_cmfb vbnf vdd 0 bias
+xcore inp inn n2p n2n vbn vbp vbn_cmfb pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7 cmfb1 load1 cmfb2 load2 vdd 0 biquad
+xfolp n2p outp outp vbnf vdd 0 follower
+xfoln n2n outn outn vbnf vdd 0 follower
+vinj1 load1 cmfb1 dc 0 ac 0
+vinj2 load2 cmfb2 dc 0 ac 0
+
+* The cmfb output is a diode and the loads are gates, so a voltage
+* injection reads the loop gain as -v(cmfb)/v(load).
+* The first Newton attempt from zero never converged on this circuit, so the
+* operating point starts with gmin stepping.
+.option noopiter
+.control
+save v(cmfb1) v(load1) v(cmfb2) v(load2)
+foreach c 0 7
+  alterparam code = $c
+  reset
+  foreach node 1 2
+    if $node = 1
+      alter vinj1 ac = 1
+      alter vinj2 ac = 0
+    else
+      alter vinj1 ac = 0
+      alter vinj2 ac = 1
+    end
+    ac dec 40 1e3 1e9
+    let loop = -v(cmfb$node) / v(load$node)
+    let loopdb = db(loop)
+    let loopph = 180 / pi * cph(loop)
+    meas ac ugf when loopdb=0
+    meas ac phase find loopph at=ugf
+    let pm = 180 + phase
+    let ugfm = ugf / 1e6
+    echo "pm_deg = $&pm"
+    echo "ugf_mhz_c{$c}_node{$node} = $&ugfm"
+  end
+end
+.endc
+.end

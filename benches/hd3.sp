@@ -1,0 +1,30 @@
+hd3 bench: third harmonic at code 7 for 200 mVpp differential at 100 kHz
+.param clocked=0 code=7
+.include ../circuit/biquad.spice
+.include ../circuit/torgm.spice
+.include torgm_env.spice
+
+vsp sp 0 dc 0.7 sin(0.7 50m 100k 0)
+vsn sn 0 dc 0.7 sin(0.7 -50m 100k 0)
+rsp sp inp 1k
+rsn sn inn 1k
+
+vten tens 0 0
+rten tens test_en 1k
+
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+
+* fit one period after 2 us of settling
+* Clock edges cost most of a transient's time points, so the transient
+* decks take ngspice's default reltol and a looser truncation check.
+.option reltol=1e-3 trtol=20
+
+.control
+save v(outp) v(outn)
+tran 5n 12u 0 20n
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata hd3.txt vout
+.endc
+.end

@@ -1,0 +1,61 @@
+mismatch bench: one sample of the cutoff ratios and the code-0 output offset
+.param clocked=0 code=0
+.include ../circuit/biquad.spice
+.include ../circuit/torgm.spice
+.include torgm_env.spice
+
+vsp sp 0 dc 0.7 ac 0.5
+vsn sn 0 dc 0.7 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+vten tens 0 0
+rten tens test_en 1k
+
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+
+* Each code's cutoff over the code-7 cutoff against (code+1)/8, and the
+* offset at code 0 with both inputs at 0.7 V.
+* The first Newton attempt from zero never converged on this circuit, so the
+* operating point starts with gmin stepping.
+.option noopiter
+.control
+save v(outp) v(outn) v(vdd)
+op
+let offset_mv = abs(v(outp) - v(outn)) * 1000
+echo "offset_mv = $&offset_mv"
+if offset_mv <= 15
+  echo "offset_ok = 1"
+else
+  echo "offset_ok = 0"
+end
+let vddv = v(vdd)
+set vddval = $&vddv
+
+* The code pins are switched with alter, which keeps the circuit loaded.
+* 25 points a decade, interpolated, read each cutoff to about 0.1%. Code 7
+* runs first, as the reference.
+foreach c 7 0 1 2 3 4 5 6
+  let bits = vector(3)
+  let bits[0] = $c % 2
+  let bits[1] = floor($c / 2) % 2
+  let bits[2] = floor($c / 4)
+  foreach b 0 1 2
+    if bits[$b] = 1
+      alter vcode$b dc = $vddval
+    else
+      alter vcode$b dc = 0
+    end
+  end
+  ac dec 25 10e3 8e6
+  let hdb = db(v(outp) - v(outn))
+  let h3 = hdb[0] - 3
+  meas ac fc when hdb=h3
+  if $c = 7
+    set fc7 = $&fc
+  else
+    let err = abs(fc / $fc7 * 8 / ($c + 1) - 1) * 100
+    echo "ratio_err_pct = $&err"
+  end
+end
+.endc
+.end

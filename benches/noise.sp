@@ -1,0 +1,29 @@
+noise bench: differential output noise at code 7, 100 Hz to 4 MHz
+.param clocked=0 code=7
+.include ../circuit/biquad.spice
+.include ../circuit/torgm.spice
+.include torgm_env.spice
+
+vsp sp 0 dc 0.7 ac 1
+vsn sn 0 dc 0.7
+rsp sp inp 1k
+rsn sn inn 1k
+
+vten tens 0 0
+rten tens test_en 1k
+
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+
+* The clock is held low: ngspice has no periodic noise analysis, so this is
+* the estimate of the filter with static logic. The 1 kOhm source
+* resistors are the bench's and their noise is left in.
+* The first Newton attempt from zero never converged on this circuit, so the
+* operating point starts with gmin stepping.
+.option noopiter
+.control
+noise v(outp, outn) vsp dec 20 100 4e6
+setplot noise2
+let vn = sqrt(onoise_total^2) * 1e6
+echo "vn_uv = $&vn"
+.endc
+.end

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Passband gain and stopband rejection of the function bench."""
+
+import math
+
+import signals
+
+
+def gain_db(time, source, output, name, freq, start, stop):
+    drive = signals.fit(time, source, freq, 1, start, stop)
+    signals.check_tone(drive, name, freq, start, stop)
+    amplitude = drive.amplitudes[0]
+    response, _ = signals.tone(time, output, freq, start, stop)
+    if response <= 0:
+        raise signals.SignalError(f"no {freq:g} Hz tone at the output")
+    return 20 * math.log10(response / amplitude)
+
+
+def measure(arguments):
+    time, (source, output) = signals.load(arguments.file, arguments.input, arguments.output)
+    passband = gain_db(time, source, output, arguments.input, *arguments.passband)
+    stopband = gain_db(time, source, output, arguments.input, *arguments.stopband)
+    return [
+        ("passband_gain_db", passband),
+        ("stopband_rejection_db", passband - stopband),
+    ]
+
+
+def main():
+    parser = signals.Parser(description="Passband gain and stopband rejection from a wrdata record.")
+    parser.add_argument("file")
+    parser.add_argument("--input", required=True, metavar="COL")
+    parser.add_argument("--output", required=True, metavar="COL")
+    parser.add_argument("--pass", dest="passband", required=True, nargs=3, type=signals.number,
+                        metavar=("FREQ", "T0", "T1"))
+    parser.add_argument("--stop", dest="stopband", required=True, nargs=3, type=signals.number,
+                        metavar=("FREQ", "T0", "T1"))
+    signals.run(measure, parser.parse_args(), parser.prog)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+startup bench: output common mode after a supply ramp, and after each integrating node starts from a rail
+.param code=0 ramp=1 rail=0 hold=0
+.include ../circuit/biquad.spice
+.include ../circuit/torgm.spice
+
+* supply and PTAT current ramp together over 10 us when ramp = 1
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+ib vdd ibias pwl(0 {ibias*(1-ramp)} 10u {ibias})
+* the bias pin's pad and wiring, 1 pF
+cbias ibias 0 1p
+
+* clock held low: in normal mode the logic's flops are in reset and the
+* enables are decoded from the code pins alone
+vclk clks 0 0
+rclk clks clk 100
+vcode0 c0s 0 {vdd*(code-2*floor(code/2))}
+vcode1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 c2s 0 {vdd*floor(code/4)}
+rcode0 c0s code0 1k
+rcode1 c1s code1 1k
+rcode2 c2s code2 1k
+vten tens 0 0
+rten tens test_en 1k
+
+vsp sp 0 dc 0.7
+vsn sn 0 dc 0.7
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+* With hold = 1 the bench's switches pin all four integrating nodes to the
+* rail (vss for rail = 0, vdd for rail = 1) until 0.5 us, then let go.
+vrail railv 0 {vdd*rail}
+vhold holdc 0 pwl(0 {hold} 0.5u {hold} 0.51u 0)
+.model holdsw sw vt=0.5 vh=0.1 ron=100 roff=1e12
+s1p xdut.xcore.n1p railv holdc 0 holdsw
+s1n xdut.xcore.n1n railv holdc 0 holdsw
+s2p xdut.n2p railv holdc 0 holdsw
+s2n xdut.n2n railv holdc 0 holdsw
+
+* Settling is counted from 0.1 us, the first record point of every run
+* (a uic run writes its first point after t = 0): from the start of the ramp
+* with all nodes at 0 V, or 0.4 us before the held nodes are let go, from
+* the operating point with them held.
+* Clock edges cost most of a transient's time points, so the transient
+* decks take ngspice's default reltol and a looser truncation check.
+.option reltol=1e-3 trtol=20
+
+.control
+save v(outp) v(outn) v(inp) v(inn)
+set wr_singlescale
+set wr_vecnames
+foreach run 0 1 2 3 4 5
+  if $run = 0
+    alterparam code = 0
+    alterparam ramp = 1
+    alterparam hold = 0
+  end
+  if $run = 1
+    alterparam code = 7
+  end
+  if $run = 2
+    alterparam code = 0
+    alterparam ramp = 0
+    alterparam hold = 1
+    alterparam rail = 0
+  end
+  if $run = 3
+    alterparam rail = 1
+  end
+  if $run = 4
+    alterparam code = 7
+    alterparam rail = 0
+  end
+  if $run = 5
+    alterparam rail = 1
+  end
+  reset
+  if $run < 2
+    tran 5n 30u 0 20n uic
+  else
+    tran 5n 30u 0 20n
+  end
+  let cmout = (v(outp) + v(outn)) / 2
+  let cmin = (v(inp) + v(inn)) / 2
+  wrdata startup_{$run}.txt cmout cmin
+  destroy
+end
+.endc
+.end

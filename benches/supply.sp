@@ -1,0 +1,31 @@
+supply bench: supply current at code 7 with the clock running
+.param clocked=1 code=7
+.include ../circuit/biquad.spice
+.include ../circuit/torgm.spice
+.include torgm_env.spice
+
+vsp sp 0 dc 0.7
+vsn sn 0 dc 0.7
+rsp sp inp 1k
+rsn sn inn 1k
+
+vten tens 0 0
+rten tens test_en 1k
+
+vmeter vdd vddi 0
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en vddi 0 torgm
+
+* The supply source also feeds the bench's bias current, so the current is
+* taken at the circuit's own pin through a 0 V meter.
+* Clock edges cost most of a transient's time points, so the transient
+* decks take ngspice's default reltol and a looser truncation check.
+.option reltol=1e-3 trtol=20
+
+.control
+save i(vmeter)
+tran 1n 6u 0 5n
+meas tran idd avg i(vmeter) from=2u to=6u
+let idd_ua = idd * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

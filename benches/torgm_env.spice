@@ -1,0 +1,22 @@
+* bench environment of the whole circuit: supply, PTAT bias, clock, code pins
+* and the 5 pF sampling loads. The deck sets .param code and clocked.
+vdd vdd 0 {vdd}
+ib vdd ibias dc {ibias}
+* the bias pin's pad and wiring, 1 pF
+cbias ibias 0 1p
+
+* 8 MHz clock with 1 ns edges from a 100 Ohm driver, held low when clocked = 0
+vclk clks 0 pulse(0 {vdd*clocked} 20n 1n 1n 61.5n 125n)
+rclk clks clk 100
+
+* static control pins through 1 kOhm
+vcode0 c0s 0 {vdd*(code-2*floor(code/2))}
+vcode1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 c2s 0 {vdd*floor(code/4)}
+rcode0 c0s code0 1k
+rcode1 c1s code1 1k
+rcode2 c2s code2 1k
+
+* sampling loads
+cloadp outp 0 5p
+cloadn outn 0 5p
