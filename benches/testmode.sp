@@ -21,6 +21,9 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 * Clock edges cost most of a transient's time points, so the transient
 * decks take ngspice's default reltol and a looser truncation check.
 .option reltol=1e-3 trtol=20
+* Gear stopped with "timestep too small" at clock edges in test mode at ss;
+* trapezoidal integration runs through.
+.option method=trap
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause
+and the fix. Figures are from the schematic unless an entry says otherwise.
+
+Bias input not on the reference
+-------------------------------
+The first unit bench read a unit gm of 64 nS, and vbn sat at 47 mV. The
+bias subcircuit had an ``ibias`` pin that no device used, so the PTAT
+current flowed nowhere. A 150 Ohm rppd lead now joins the pin to vbn, the
+drain of the reference's cascode, so the pin and the bias line stay two
+nets.
+
+Node 1 common mode 48 mV high
+-----------------------------
+At tt the node-1 common mode sat 48 mV above vref. The fixed load half,
+mirrored from a PMOS diode drawn with two fingers, carried 0.70 uA instead
+of 0.65 uA, and the cmfb had to unbalance its sense pairs to take the
+difference out of the common-mode loads. Every mirror device in the bias
+block now repeats the geometry of the device it serves (unit tail, unit
+load, follower reference), with ``m`` for the ratio. Node 1 then sat 15 mV
+high and node 2 9 mV high.
+
+Unit A0 below its budget
+------------------------
+The unit bench reads an output conductance of 0.46 uS, an A0 of 34
+(31 dB) against the 40 dB budget. The NMOS pair's gds dominates (0.35 uS
+at 1.3 uA and 0.39 V of Vds); the PMOS loads add 0.05 uS. A pair at
+w = 3u, l = 8u lowered it by only 12%, and a cascode has no headroom at
+1.08 V with the common mode fixed at 0.7 V. We kept the pair and centred Q
+with C1/C2 = 0.5 (1 + 6/A0) = 0.59, which the Q window easily covers at
+every corner.
+
+Unit gm spread above its budget
+-------------------------------
+With a w = 2u, l = 8u tail (16 um2) the unit gm spread at ss, -40 C was
+0.75% over 40 samples. A w = 3u, l = 8u tail (24 um2) brought it to
+0.70%, still above the 0.6% budget. It is a design figure, printed by the
+stretch row unit_gm_spread; the cutoff_ratio row is the gate.
+
+Lead resistors set from phase alone overcorrected
+-------------------------------------------------
+The rppd leads were first set from the unit's measured 1.3 degrees of lag
+at 4 MHz (295 and 154 Ohm). At ss the code-7 cutoff then came out 1.7%
+low against eight times the code-0 cutoff, because the lead's real part
+damps the node as well. Without leads it was 1.0% high. The ac bench at
+ss placed the zero near 0.4 of the phase-only value (120 and 62 Ohm),
+which left every code within 0.3%.
+
+Transient input at 0 V
+----------------------
+The first function run read a passband gain of -113 dB. The 200 kHz
+source was written as ``dc 0.7 sin(0 ...)``, and a SIN source ignores its
+DC value in a transient, so the inputs sat at 0 V. The SIN offset is now
+0.7 V.
+
+Transients with the clock running
+---------------------------------
+With the 8 MHz clock, a microsecond of the whole circuit took 43 s of
+ngspice time (790 time points and 2,800 iterations), so the 65 us testmode
+run would have taken most of an hour. Clock edges set the step. The
+transient decks now take ngspice's default reltol of 1e-3 and a trtol of
+20, which cut the iterations by 65% and moved the supply current by 0.1%.
+Benches whose logic does nothing in normal mode (hd3, startup, and the
+small-signal benches) hold the clock low; function, supply and testmode
+run it.
+
+Timestep too small on the bias pin
+----------------------------------
+The first testmode run at ss stopped at 3.3 us with "timestep too small"
+on node ibias, which had no capacitance but the rppd lead's own. The
+benches now give the bias pin 1 pF for its pad and wiring.
+
+Operating points by gmin stepping
+---------------------------------
+Every operating point of the whole circuit fell back to gmin stepping
+after its first 100 Newton iterations. The small-signal benches skip that
+first attempt (``noopiter``), which cut the mismatch bench from 118 s to
+88 s a sample.
+
+Measurement scripts
+-------------------
+A uniform-grid resample before a tone fit read a 1 MHz tone 1.2e-4 low,
+so the fits now weight ngspice's own points by the time each covers. An
+ideal input step between two time points smeared into the testmode
+averaging window (0.902 read for 0.900), so each bench edge starts on the
+half-step boundary.
