@@ -5,7 +5,7 @@ CORNER ?= tt_1p20V_27C
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all logic filter gmid review check test signoff pending clean
+.PHONY: all deps logic filter gmid review check test signoff pending clean
 
 all: logic
 
@@ -17,8 +17,12 @@ build/torgm_ctrl.spice: rtl/torgm_ctrl.sv scripts/torgm_ctrl_synth.tcl scripts/f
 	yosys -q -c scripts/torgm_ctrl_synth.tcl -l build/torgm_ctrl.yosys.log
 	$(PYTHON) scripts/finish_netlist.py build/torgm_ctrl.json -o $@
 
+# Python packages of the measurement scripts and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
 # the filter at the typical corner, cutoff and Q at each code
-filter: logic
+filter: deps logic
 	$(SIGNOFF) sim signoff/torgm.toml ac --corner $(CORNER)
 
 # gm/ID tables of the kit's lv devices, for hand sizing
@@ -34,7 +38,7 @@ review: logic
 	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C
 
 # everything CI runs: build, the project's own tests, then sign-off
-check: logic test signoff pending
+check: deps logic test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,8 @@ startup bench: output common mode after a supply ramp, and after each integratin
 * supply and PTAT current ramp together over 10 us when ramp = 1
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 ib vdd ibias pwl(0 {ibias*(1-ramp)} 10u {ibias})
-* the bias pin's pad and wiring, 1 pF
+* the PTAT source's 10 MOhm output resistance, and the pin's pad and wiring
+rbias ibias 0 10meg
 cbias ibias 0 1p
 
 * clock held low: in normal mode the logic's flops are in reset and the

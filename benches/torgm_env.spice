@@ -2,7 +2,8 @@
 * and the 5 pF sampling loads. The deck sets .param code and clocked.
 vdd vdd 0 {vdd}
 ib vdd ibias dc {ibias}
-* the bias pin's pad and wiring, 1 pF
+* the PTAT source's 10 MOhm output resistance, and the pin's pad and wiring
+rbias ibias 0 10meg
 cbias ibias 0 1p
 
 * 8 MHz clock with 1 ns edges from a 100 Ohm driver, held low when clocked = 0

@@ -3,11 +3,11 @@
 * of the units and twice the capacitance.
 .subckt cmfb outp outn vref cmfb vbn en0 en1 en2 en3 en4 en5 en6 en7 vdd vss sense=1
 
-* differential-difference sense, 0.5 uA a device per unit of sense (gm/ID about 18)
-* The sense current is 20% of the standing current of eight slices, so the
-* loop can still take out a few percent of load error at code 7.
-xtaila ta vbn vss vss sg13_lv_nmos w={0.75u*sense} l=8u m=2
-xtailb tb vbn vss vss sg13_lv_nmos w={0.75u*sense} l=8u m=2
+* differential-difference sense, 1.25 uA a device per unit of sense (gm/ID about 14)
+* The sense current is half the standing current of eight slices, so the loop
+* can take out the 10 to 20% load error seen at ff, 85 C, even at code 7.
+xtaila ta vbn vss vss sg13_lv_nmos w={0.75u*sense} l=8u m=4
+xtailb tb vbn vss vss sg13_lv_nmos w={0.75u*sense} l=8u m=4
 xa1 sx outp ta vss sg13_lv_nmos w={1u*sense} l=1u
 xa2 sy vref ta vss sg13_lv_nmos w={1u*sense} l=1u
 xb1 sx outn tb vss sg13_lv_nmos w={1u*sense} l=1u

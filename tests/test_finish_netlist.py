@@ -1,0 +1,169 @@
+import copy
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("finish_netlist", ROOT / "scripts" / "finish_netlist.py")
+finish_netlist = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(finish_netlist)
+
+KIT = Path(finish_netlist.default_kit())
+needs_kit = pytest.mark.skipif(not KIT.is_file(), reason="sg13g2 standard-cell SPICE not installed")
+
+SMALL_PORTS = "clk rst_n sel0 sel1 dout0 dout1 flag".split()
+SMALL_RENAMES = {"out": "dout"}
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    return finish_netlist.read_kit_cells(KIT.read_text())
+
+
+@pytest.fixture
+def small():
+    return json.loads((CASES / "finish_small.json").read_text())
+
+
+def finish_small(netlist, kit_cells):
+    return finish_netlist.finish(netlist, kit_cells, "toy", SMALL_PORTS, SMALL_RENAMES)
+
+
+def small_cell(netlist, kind):
+    cells = netlist["modules"]["toy"]["cells"].values()
+    return next(cell for cell in cells if cell["type"] == kind)
+
+
+# kit pin order
+
+@needs_kit
+@pytest.mark.parametrize(
+    "cell, pins",
+    [
+        ("sg13g2_dfrbp_1", "Q Q_N CLK D RESET_B VDD VSS"),
+        ("sg13g2_dfrbpq_1", "Q CLK D RESET_B VDD VSS"),
+        ("sg13g2_nand2b_1", "Y A_N B VDD VSS"),
+        ("sg13g2_mux2_1", "X A0 A1 S VDD VSS"),
+        ("sg13g2_tiehi", "L_HI VDD VSS"),
+        ("sg13g2_tielo", "L_LO VDD VSS"),
+    ],
+)
+def test_kit_pin_order(kit_cells, cell, pins):
+    assert kit_cells[cell] == pins.split()
+
+
+def test_kit_continuation_lines():
+    text = ".SUBCKT cell_a Y\n+ A B VDD VSS\nM1 Y A VSS VSS nmos\n.ENDS\n"
+    assert finish_netlist.read_kit_cells(text) == {"cell_a": ["Y", "A", "B", "VDD", "VSS"]}
+
+
+def test_kit_without_subcircuits():
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_netlist.read_kit_cells("* nokit standard cells\n")
+
+
+# known answer
+
+@needs_kit
+def test_small_known_answer(small, kit_cells):
+    assert finish_small(small, kit_cells) == (CASES / "finish_small.spice").read_text()
+
+
+@needs_kit
+def test_supplies_appended(small, kit_cells):
+    instances = [line for line in finish_small(small, kit_cells).splitlines() if line.startswith("x")]
+    assert len(instances) == 6
+    for line in instances:
+        fields = line.split()
+        assert fields[-3:-1] == ["vdd", "vss"]
+        assert len(fields) - 2 == len(kit_cells[fields[-1]])
+
+
+@needs_kit
+def test_command_line(tmp_path):
+    output = tmp_path / "toy.spice"
+    status = finish_netlist.main(
+        [str(CASES / "finish_small.json"), "-o", str(output), "--kit", str(KIT),
+         "--top", "toy", "--ports", " ".join(SMALL_PORTS), "--rename", "out=dout"]
+    )
+    assert status == 0
+    assert output.read_text() == (CASES / "finish_small.spice").read_text()
+
+
+# inputs that must fail
+
+@needs_kit
+def test_garbled_input_fails(tmp_path, capsys):
+    output = tmp_path / "garbled.spice"
+    status = finish_netlist.main(
+        [str(CASES / "finish_garbled.json"), "-o", str(output), "--kit", str(KIT), "--top", "toy",
+         "--ports", " ".join(SMALL_PORTS), "--rename", "out=dout"]
+    )
+    assert status != 0
+    assert not output.exists()
+    assert "finish_netlist:" in capsys.readouterr().err
+
+
+def unknown_cell(netlist):
+    small_cell(netlist, "sg13g2_inv_1")["type"] = "nokit_inv_1"
+
+
+def constant_pin(netlist):
+    small_cell(netlist, "sg13g2_mux2_1")["connections"]["A0"] = ["0"]
+
+
+def unknown_pin(netlist):
+    small_cell(netlist, "sg13g2_inv_1")["connections"]["Z"] = [10]
+
+
+def floating_input(netlist):
+    del small_cell(netlist, "sg13g2_nand2b_1")["connections"]["B"]
+
+
+def undriven_net(netlist):
+    small_cell(netlist, "sg13g2_mux2_1")["connections"]["A1"] = [40]
+
+
+def two_drivers(netlist):
+    small_cell(netlist, "sg13g2_tielo")["connections"]["L_LO"] = [10]
+
+
+def shorted_ports(netlist):
+    netlist["modules"]["toy"]["ports"]["flag"]["bits"] = [6]
+
+
+def missing_module(netlist):
+    netlist["modules"]["other"] = netlist["modules"].pop("toy")
+
+
+def wide_pin(netlist):
+    small_cell(netlist, "sg13g2_inv_1")["connections"]["A"] = [10, 11]
+
+
+@needs_kit
+@pytest.mark.parametrize(
+    "damage",
+    [unknown_cell, constant_pin, unknown_pin, floating_input, undriven_net,
+     two_drivers, shorted_ports, missing_module, wide_pin],
+)
+def test_unmappable_netlist_fails(small, kit_cells, damage):
+    broken = copy.deepcopy(small)
+    damage(broken)
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_small(broken, kit_cells)
+
+
+@needs_kit
+def test_port_list_mismatch_fails(small, kit_cells):
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_netlist.finish(small, kit_cells, "toy", SMALL_PORTS[:-1] + ["flags"], SMALL_RENAMES)
+
+
+@needs_kit
+def test_supply_name_clash_fails(small, kit_cells):
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_netlist.finish(small, kit_cells, "toy", SMALL_PORTS[:-1] + ["vdd"], {**SMALL_RENAMES, "flag": "vdd"})
