@@ -21,9 +21,10 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 * Clock edges cost most of a transient's time points, so the transient
 * decks take ngspice's default reltol and a looser truncation check.
 .option reltol=1e-3 trtol=20
-* Gear stopped with "timestep too small" at clock edges in test mode at ss;
-* trapezoidal integration runs through.
-.option method=trap
+* Gear, and trapezoidal integration alone, stopped with "timestep too small"
+* at clock edges in test mode. Trapezoidal integration with a 1e12 Ohm shunt
+* on every node (1 pA/V, far below any current here) runs through.
+.option method=trap rshunt=1e12
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

@@ -1,4 +1,6 @@
 unit bench: one array's unit gm, excess phase, output conductance and node capacitances
+* unit_gm_rel is unit 0's gm over the mean of all eight, free of the bias
+* block's common error, the term that sets the cutoff ratios.
 .param code=0
 
 * bias from the product's bias block, fed by the PTAT current
@@ -33,6 +35,12 @@ foreach c 0 7
   let ph = 180 / pi * cph(gm[2])
   let cin = imag(-i(vinp)[0] + i(vinn)[0]) / 2 / (2 * pi * 1e6)
   echo "unit_gm_us_c$c = $&gm1"
+  if $c = 0
+    set gm_first = $&gm1
+  else
+    let rel = $gm_first / gm1
+    echo "unit_gm_rel = $&rel"
+  end
   echo "unit_phase_4mhz_deg_c$c = $&ph"
   echo "cin_ff_c$c = $&cin"
   alter vinp ac = 0

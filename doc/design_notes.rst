@@ -8,9 +8,42 @@ Bias input not on the reference
 -------------------------------
 The first unit bench read a unit gm of 64 nS, and vbn sat at 47 mV. The
 bias subcircuit had an ``ibias`` pin that no device used, so the PTAT
-current flowed nowhere. A 150 Ohm rppd lead now joins the pin to vbn, the
-drain of the reference's cascode, so the pin and the bias line stay two
-nets.
+current flowed nowhere. A 150 Ohm rppd lead then joined the pin to vbn,
+until it stopped the testmode transient at ss (below). vbn now has a diode
+of its own, fed from the PMOS mirror.
+
+rppd lead on the bias pin
+-------------------------
+With that rppd lead, the testmode run at ss stopped at 3.3 us with
+"timestep too small" on node ibias, and with an ideal resistor in its place
+it ran on. The pin is now the reference diode itself, and vbn is a separate
+diode at 10 uA fed from the PMOS mirror. The kit's Rparasitic wire
+resistor was tried first, but the sign-off tool does not supply it.
+
+Reference cascode out of room at ff
+-----------------------------------
+The oppoint bench found the reference's cascode 164 mV into triode at ff,
+85 C: a diode cascoded at its own gate needs Vgs above Vdsat of both
+devices, and there the reference's Vgs of 0.37 V is less than its Vdsat of
+0.25 V plus the cascode's 0.18 V. The reference and the vbn diode are now
+plain diodes. The cascode stays on the mirror that feeds the vbp leg, whose
+drain has room, and its gate comes from a quarter-width copy of a reference
+device, which tracks over process and temperature.
+
+Common-mode loop out of authority at code 7
+-------------------------------------------
+At ss the node-1 common mode sat 164 mV low at code 7, and at ff 75 mV high,
+with the cmfb sense pairs fully unbalanced. The sliced output diode keeps
+the loop gain constant with code, but it also means that at code 7 the
+sense current must correct eight slices' worth of standing-current error.
+The errors came from a slice sink four times narrower than its reference
+diode (narrow-width effect), and at ff, 85 C from about 0.35 uA that the 32
+off pass gates leak from vbn. The slice sinks now repeat the reference's
+geometry, the vbn diode runs at 10 uA, and the sense current was raised
+from a tenth to half of the eight slices' standing current. The worst
+node error over the oppoint points is now 10 mV at ss and 27 mV at ff
+(node 1, code 7), and the output common mode settles within 20 mV at every
+corner.
 
 Node 1 common mode 48 mV high
 -----------------------------
@@ -66,11 +99,37 @@ Benches whose logic does nothing in normal mode (hd3, startup, and the
 small-signal benches) hold the clock low; function, supply and testmode
 run it.
 
-Timestep too small on the bias pin
-----------------------------------
-The first testmode run at ss stopped at 3.3 us with "timestep too small"
-on node ibias, which had no capacitance but the rppd lead's own. The
-benches now give the bias pin 1 pF for its pad and wiring.
+Testmode transient stops at counter edges
+-----------------------------------------
+The testmode run stops with "timestep too small" within 2 to 17 us at every
+corner, always on a rising clock edge where several counter bits toggle.
+The node ngspice names (ibias or clk) is only the first node of the deck.
+With the clock held low in test mode the same deck runs through, and the
+controller alone in the same bench stops the same way, so the failure is
+in the standard-cell netlist as transistors. Runs tried, each to 12 us or
+to the stop: gear at reltol 1e-3 and 1e-4; trapezoidal; backward Euler;
+a 1 pF and a 10 MOhm load on the bias pin; a 1e12 Ohm shunt on every node;
+a 5 ns maximum step; 5 ns clock edges; 2 fF of wiring on every controller
+net. None ran through at tt. The row stays open (see signoff/pending).
+
+Standard-cell pin order
+-----------------------
+Yosys's write_spice orders a known cell's pins by its own table, which is
+neither the Liberty order nor the kit's, and scrambled 20 of the 84 cells.
+The controller is now finished from Yosys's JSON netlist, where every pin
+is named, and each pin is mapped to the kit's SPICE order.
+
+Extra buffer on the tie net
+---------------------------
+hilomap with no cleanup after it left the tie output aliased to
+loop_enable[0], and insbuf added a buffer. An opt_clean -purge after
+hilomap removed it.
+
+Follower phase margin over the passive corners
+----------------------------------------------
+Most of the follower's spread of phase margin (62 to 69 degrees) comes from
+the cap_cmim and rppd corners. A short output device and a short mirror
+keep the second pole high and cut the spread from about 9 to 6.6 degrees.
 
 Operating points by gmin stepping
 ---------------------------------

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification, the locked limits and the plan, and who reported only faults
+they could show with a worked case. The table keeps each finding, the fix
+carried into the first cut, and the run that covers it. Figures are from
+the schematic, in the runs named in the last column (``signoff run
+signoff/torgm.toml`` is the full sign-off run that CI makes; ``make review``
+runs the unit and oppoint benches at the corners named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its result
+   * - R1
+     - Cutoff ratio at code 0 set by three single units against their
+       eight-unit means, so sigma of the ratio is 1.62 sigma of unit gm and
+       the plan's budget passes 40 samples only about half the time.
+     - High (cutoff_ratio)
+     - Unit tail w = 3u, l = 8u (24 um2), every unit device its own instance
+       with L of at least 1 um for switches and 4 um for the pair. The
+       budget of 0.6% for sigma of unit gm is not met (see the last
+       column), so the ratio row is the gate.
+     - Stretch row unit_gm_spread (unit bench, 40 samples at
+       ss_1p08V_m40C): sigma of unit 0's gm against its array's mean.
+       Earlier, sample-to-sample sigma of unit gm was 0.75% with a 16 um2
+       tail and 0.70% with 24 um2. Row cutoff_ratio: worst of 40 samples
+       3.19% against 5% (mismatch bench).
+   * - R2
+     - Excess phase of the units raises Q and the code-7 cutoff by 3 to 4%
+       and spends the ratio window.
+     - High (cutoff_ratio)
+     - rppd lead in series with each integrating cap_cmim. Set first from
+       the measured lag, then trimmed to 0.4 of that value on the ac bench
+       at ss, because the lead's real part also damps the node (see the
+       design notes).
+     - unit bench, phase of one unit at 4 MHz with all eight on: -1.42 deg
+       (tt), -1.33 deg (ss), -1.56 deg (ff). ac bench at every code and
+       corner; mismatch bench.
+   * - R3
+     - A follower at the specification's 55 deg and 12 MHz peaks by 0.5 dB
+       at 4 MHz and lifts the code-7 cutoff by 6%.
+     - High (cutoff_ratio, model_cutoff)
+     - Follower designed for 60 to 70 deg and at least 20 MHz, 110 uA in its
+       second stage.
+     - follower bench: gain at 4 MHz against DC -0.002 dB (tt), -0.020 dB
+       (ss), +0.011 dB (ff); phase margin 65.5, 68.7 and 62.1 deg; UGF 25.2,
+       22.7 and 27.7 MHz.
+   * - R4
+     - The common-mode loop's crossover and second pole move with the code,
+       a spread of 64 between codes 0 and 7.
+     - Medium (cmfb_pm, startup)
+     - cmfb output diode in eight slices switched by the enables; node 2's
+       sense pairs six times node 1's.
+     - cmfb bench, both nodes at codes 0 and 7: phase margin 64.2 to 82.7
+       deg over the three corners, crossovers 2.1 to 4.1 MHz.
+   * - R5
+     - cmfb sense pairs in triode at ss, -40 C with strong-inversion PMOS
+       diodes on their drains.
+     - Medium (blocks the loop)
+     - Sense currents folded through weak-inversion PMOS diodes and an NMOS
+       mirror, so the sense drains sit near vdd - 0.5 V.
+     - oppoint bench at ss_1p08V_m40C, codes 0 and 7, input common mode at
+       0.65 and 0.75 V and +-100 mV differential: worst saturation margin
+       of every analog device (see the bench's log for each device).
+   * - R6
+     - Short-channel pass switches barely conduct a 0.5 V bias line at ss,
+       -40 C, putting a pole of a few MHz in the common-mode loop.
+     - Medium (cmfb_pm, every row at ss)
+     - Pass gates of L = 1 um, NMOS and PMOS together.
+     - oppoint bench at ss_1p08V_m40C: the pole of every bias switch of unit
+       0 in each cell with its gate load, 104 MHz or more.
+   * - R7
+     - Node 2 at code 0 slews back from a rail at 33 mV/us, near the 20 us
+       row at ss, -40 C.
+     - Medium (startup)
+     - Half of every unit load on the common-mode line.
+     - startup bench, supply ramp at codes 0 and 7 and each node started
+       from either rail, every corner.
+   * - R8
+     - Node capacitances were assumed; device capacitance is smaller than
+       planned, so C1/C2 and Q drift low with the cap corner.
+     - Medium (q)
+     - cap_cmim sized by difference from the unit bench's measured array
+       capacitances, C1/C2 centred for the measured A0.
+     - unit bench at tt: array input capacitance 205.5 fF a side at code 0
+       and 208.7 fF at code 7, output 30.7 and 31.6 fF. ac bench: Q 0.728 to
+       0.768 over codes and corners.
+   * - R9
+     - CI time left out the planted faults and the long testmode run.
+     - Low (CI time)
+     - Faults aimed at short benches; testmode minutes set from a timed run
+       at ss.
+     - .ci/run prints CI's wall time.
+   * - R10
+     - vbn_cmfb had no port into the biquad.
+     - High (first netlist)
+     - vbn_cmfb is a biquad port.
+     - Every whole-circuit deck; a floating bias would fail them.
