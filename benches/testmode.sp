@@ -18,17 +18,15 @@ rsn sn inn 1k
 
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 
-* Clock edges cost most of a transient's time points, so the transient
-* decks take ngspice's default reltol and a looser truncation check.
-.option reltol=1e-3 trtol=20
-* Gear, and trapezoidal integration alone, stopped with "timestep too small"
-* at clock edges in test mode. Trapezoidal integration with a 1e12 Ohm shunt
-* on every node (1 pA/V, far below any current here) runs through.
-.option method=trap rshunt=1e12
+* The controller's flops, as transistors, stop ngspice with "timestep too
+* small" at counter edges under looser settings. These settings (tight
+* tolerances, a 1e12 Ohm shunt on every node and a 5 ns step) ran the
+* controller alone through 12 us; see the design notes.
+.option reltol=1e-4 trtol=7 chgtol=1e-16 abstol=1e-13 rshunt=1e12
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-tran 5n 65.2u 0 20n
+tran 5n 65.2u 0 5n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
