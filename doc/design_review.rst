@@ -66,23 +66,26 @@ runs the unit and oppoint benches at the corners named).
      - Medium (blocks the loop)
      - Sense currents folded through weak-inversion PMOS diodes and an NMOS
        mirror, so the sense drains sit near vdd - 0.5 V.
-     - oppoint bench at ss_1p08V_m40C, codes 0 and 7, input common mode at
-       0.65 and 0.75 V and +-100 mV differential: worst saturation margin
-       of every analog device (see the bench's log for each device).
+     - oppoint bench at ss_1p08V_m40C (make review), codes 0 and 7, input
+       common mode at 0.65 and 0.75 V and +-100 mV differential: worst
+       saturation margin 59.9 mV over every analog device, which the
+       bench's log lists one by one. The first runs found the reference's
+       cascode in triode and the cmfb out of range; see the design notes.
    * - R6
      - Short-channel pass switches barely conduct a 0.5 V bias line at ss,
        -40 C, putting a pole of a few MHz in the common-mode loop.
      - Medium (cmfb_pm, every row at ss)
      - Pass gates of L = 1 um, NMOS and PMOS together.
      - oppoint bench at ss_1p08V_m40C: the pole of every bias switch of unit
-       0 in each cell with its gate load, 104 MHz or more.
+       0 in each cell with its gate load, 122 MHz or more.
    * - R7
      - Node 2 at code 0 slews back from a rail at 33 mV/us, near the 20 us
        row at ss, -40 C.
      - Medium (startup)
      - Half of every unit load on the common-mode line.
-     - startup bench, supply ramp at codes 0 and 7 and each node started
-       from either rail, every corner.
+     - startup bench, every corner: after the 10 us supply ramp the output
+       common mode is within 20 mV by 12.9 us (ss, counted from the start
+       of the ramp); node 2 at code 0 back from vdd in 5.3 us at ss.
    * - R8
      - Node capacitances were assumed; device capacitance is smaller than
        planned, so C1/C2 and Q drift low with the cap corner.
