@@ -23,7 +23,7 @@ xfd fy fy vss vss sg13_lv_nmos w={1u*sense} l=2u
 xfm cmfb fy vss vss sg13_lv_nmos w={1u*sense} l=2u
 
 * output diode in eight slices, one for each unit enable
-* A slice is the unit load's device at 0.65 uA, so the mirror ratio and the
+* A slice is the unit load's device at 0.625 uA, so the mirror ratio and the
 * pole on cmfb stay the same at every code.
 
 * slice 0

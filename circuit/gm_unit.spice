@@ -6,11 +6,11 @@
 xmp outn inp tail vss sg13_lv_nmos w=1.5u l=4u
 xmn outp inn tail vss sg13_lv_nmos w=1.5u l=4u
 
-* tail, 2.5 uA at gm/ID 6.5, WL = 24 um2 for sigma(gm) under 0.6% at ss, -40 C
+* tail, 2.5 uA at gm/ID about 7, WL = 24 um2 for the spread of unit gm
 xmt tail vtail vss vss sg13_lv_nmos w=3u l=8u
 
 * loads, half on vbp and half on vcmfb so the common-mode loop can slew a node
-* 0.65 uA each at gm/ID about 8, L = 4 um for output resistance
+* 0.625 uA each at gm/ID about 8, L = 4 um for output resistance
 xlbp outp vload vdd vdd sg13_lv_pmos w=0.6u l=4u
 xlcp outp vcm vdd vdd sg13_lv_pmos w=0.6u l=4u
 xlbn outn vload vdd vdd sg13_lv_pmos w=0.6u l=4u
