@@ -65,12 +65,15 @@ w = 3u, l = 8u lowered it by only 12%, and a cascode has no headroom at
 with C1/C2 = 0.5 (1 + 6/A0) = 0.59, which the Q window easily covers at
 every corner.
 
-Unit gm spread above its budget
--------------------------------
-With a w = 2u, l = 8u tail (16 um2) the unit gm spread at ss, -40 C was
-0.75% over 40 samples. A w = 3u, l = 8u tail (24 um2) brought it to
-0.70%, still above the 0.6% budget. It is a design figure, printed by the
-stretch row unit_gm_spread; the cutoff_ratio row is the gate.
+Unit gm spread read with the bias block's error in it
+-----------------------------------------------------
+With a w = 2u, l = 8u tail (16 um2) the spread of one unit's gm from sample
+to sample at ss, -40 C was 0.75% over 40 samples, and 0.70% with a
+w = 3u, l = 8u tail (24 um2). After the bias block was rebuilt it read
+1.0%. That figure carries the bias block's own mismatch, which moves every
+unit together and leaves the cutoff ratios alone. The unit bench now
+prints unit 0's gm over the mean of its array, the term the ratio budget
+is about, and its spread is 0.48% against the 0.6% budget.
 
 Lead resistors set from phase alone overcorrected
 -------------------------------------------------
