@@ -115,8 +115,8 @@ a 1 pF and a 10 MOhm load on the bias pin; a 1e12 Ohm shunt on every node;
 a 5 ns maximum step; 5 ns clock edges; 2 fF of wiring on every controller
 net. None ran through at tt. Tight tolerances (reltol 1e-4, chgtol 1e-16,
 abstol 1e-13) with the shunt and a 5 ns step took the controller alone
-through 12 us in 7 minutes, but the whole circuit ran more than 16 minutes
-for the same 12 us, so the 65 us run would take well over an hour a corner.
+through 12 us in 7 minutes, but the whole circuit advances about 3 us in 10
+minutes at tt, so the 65 us run would take over 3 hours a corner.
 The bench keeps those settings with a 20-minute limit, and the row stays
 open in signoff/pending with the three attempts.
 
