@@ -15,8 +15,8 @@ rten tens test_en 1k
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 
 * fit one period after 2 us of settling
-* Clock edges cost most of a transient's time points, so the transient
-* decks take ngspice's default reltol and a looser truncation check.
+* ngspice's default reltol and a looser truncation check, as in the clocked
+* transient decks; the clock is held low here.
 .option reltol=1e-3 trtol=20
 
 .control

@@ -46,8 +46,8 @@ s2n xdut.n2n railv holdc 0 holdsw
 * (a uic run writes its first point after t = 0): from the start of the ramp
 * with all nodes at 0 V, or 0.4 us before the held nodes are let go, from
 * the operating point with them held.
-* Clock edges cost most of a transient's time points, so the transient
-* decks take ngspice's default reltol and a looser truncation check.
+* ngspice's default reltol and a looser truncation check, as in the clocked
+* transient decks; the clock is held low here.
 .option reltol=1e-3 trtol=20
 
 .control
