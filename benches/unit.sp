@@ -31,9 +31,10 @@ foreach c 0 7
   reset
   ac lin 3 1e6 4e6 4e6
   let gm = (i(voutp) - i(voutn))
-  let gm1 = abs(gm[0]) / ($c + 1)
+  let gm1 = abs(gm[0]) / ($c + 1) * 1e6
   let ph = 180 / pi * cph(gm[2])
-  let cin = imag(-i(vinp)[0] + i(vinn)[0]) / 2 / (2 * pi * 1e6)
+  * a side: each input swings 0.5 V, so the two currents' sum over 1 V is one side's C
+  let cin = imag(-i(vinp)[0] + i(vinn)[0]) / (2 * pi * 1e6) * 1e15
   echo "unit_gm_us_c$c = $&gm1"
   if $c = 0
     set gm_first = $&gm1
@@ -48,8 +49,9 @@ foreach c 0 7
   alter voutp ac = 0.5
   alter voutn ac = -0.5
   ac lin 1 1e6 1e6
-  let go = real(i(voutp) - i(voutn))
-  let cout = imag(i(voutp) - i(voutn)) / (2 * pi * 1e6)
+  * a source's current flows out of the array, so the array's admittance is its negative
+  let go = -real(i(voutp) - i(voutn)) * 1e6
+  let cout = -imag(i(voutp) - i(voutn)) / (2 * pi * 1e6) * 1e15
   echo "go_us_c$c = $&go"
   echo "cout_ff_c$c = $&cout"
   alter vinp ac = 0.5

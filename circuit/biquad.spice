@@ -24,8 +24,10 @@ xrcn inn vref vss rhigh w=0.5u l=90u
 
 * integrating capacitors with their lead resistors
 * Totals a side, devices and wiring included: C2 = 6.26 pF, and C1 = 3.69 pF
-* for C1/C2 = 0.5 (1 + 6/A0) at the measured unit A0 of 34. Devices add
-* about 0.55 pF on node 1 and 0.30 pF on node 2.
+* for C1/C2 = 0.5 (1 + 6/A0) at the measured unit A0 of 34, with devices
+* taken as 0.55 pF on node 1 and 0.30 pF on node 2. The unit bench read the
+* input capacitance at half then; the devices add about 0.97 and 0.51 pF,
+* so C1/C2 is about 0.63 and Q about 4% high, within its window.
 * The rppd leads (120 and 62 Ohm) cancel the units' excess phase. Set from
 * the 1.3 degrees of lag at 4 MHz alone (295 and 154 Ohm) they overcorrected
 * the cutoff at code 7 by 1.7% at ss, so they were trimmed to 0.4 of that

@@ -18,7 +18,10 @@ With that rppd lead, the testmode run at ss stopped at 3.3 us with
 "timestep too small" on node ibias, and with an ideal resistor in its place
 it ran on. The pin is now the reference diode itself, and vbn is a separate
 diode at 10 uA fed from the PMOS mirror. The kit's Rparasitic wire
-resistor was tried first, but the sign-off tool does not supply it.
+resistor was tried first, but the sign-off tool does not supply it. Later
+runs showed that the testmode stops come from the controller's flops
+(below), not from the lead; the separate vbn diode stays, as the pin then
+needs no lead at all.
 
 Reference cascode out of room at ff
 -----------------------------------
@@ -49,7 +52,7 @@ Node 1 common mode 48 mV high
 -----------------------------
 At tt the node-1 common mode sat 48 mV above vref. The fixed load half,
 mirrored from a PMOS diode drawn with two fingers, carried 0.70 uA instead
-of 0.65 uA, and the cmfb had to unbalance its sense pairs to take the
+of 0.625 uA, and the cmfb had to unbalance its sense pairs to take the
 difference out of the common-mode loads. Every mirror device in the bias
 block now repeats the geometry of the device it serves (unit tail, unit
 load, follower reference), with ``m`` for the ratio. Node 1 then sat 15 mV
@@ -61,9 +64,25 @@ The unit bench reads an output conductance of 0.46 uS, an A0 of 34
 (31 dB) against the 40 dB budget. The NMOS pair's gds dominates (0.35 uS
 at 1.3 uA and 0.39 V of Vds); the PMOS loads add 0.05 uS. A pair at
 w = 3u, l = 8u lowered it by only 12%, and a cascode has no headroom at
-1.08 V with the common mode fixed at 0.7 V. We kept the pair and centred Q
+1.08 V with the common mode fixed at 0.7 V. The pair stays, and Q is centred
 with C1/C2 = 0.5 (1 + 6/A0) = 0.59, which the Q window easily covers at
 every corner.
+
+Unit input capacitance read at half
+-----------------------------------
+The unit bench summed the two input currents of a 1 V differential drive
+and halved them, which is half of one side's capacitance, and it printed
+its gm, conductance and capacitances in siemens and farads under names in
+uS and fF, with the output admittance's sign reversed. The cap_cmim were
+sized from the halved reading (205.5 fF), so the devices on the two nodes
+were taken as about 0.55 and 0.30 pF. The bench now prints one side's
+capacitance in fF and the rest in the units its names give: 410.9 fF a
+side at tt, code 0, which puts the devices at about 0.97 and 0.51 pF and
+C1/C2 near 0.63 against the 0.59 aimed for. By the square root of that
+ratio Q rises about 4%, to about 0.735, within the 0.728 to 0.768 the ac
+bench measures; Q and every cutoff were measured with the real capacitances and
+are met, so the capacitors are left as they are until the array is drawn
+and its wiring is known.
 
 Unit gm spread read with the bias block's error in it
 -----------------------------------------------------

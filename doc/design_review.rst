@@ -89,15 +89,18 @@ runs the unit and oppoint benches at the corners named).
      - Medium (q)
      - cap_cmim sized by difference from the unit bench's measured array
        capacitances, C1/C2 centred for the measured A0.
-     - unit bench at tt: array input capacitance 205.5 fF a side at code 0
-       and 208.7 fF at code 7, output 30.7 and 31.6 fF. ac bench: Q 0.728 to
+     - unit bench at tt (make review): array input capacitance 410.9 fF a
+       side at code 0 and 417.4 fF at code 7, output 30.7 and 31.6 fF. The
+       cap_cmim were sized from a reading at half the input capacitance, so
+       C1/C2 is about 0.63, not 0.59 (see the design notes). ac bench: Q 0.728 to
        0.768 over codes and corners.
    * - R9
      - CI time left out the planted faults and the long testmode run.
      - Low (CI time)
-     - Faults aimed at short benches; testmode minutes set from a timed run
-       at ss.
-     - .ci/run prints CI's wall time: 2108 s on 8 cores, of which the
+     - Faults aimed at short benches. No testmode run reaches its end (see
+       the design notes), so its minutes are a 20-minute limit, not a timed
+       run at ss.
+     - .ci/run prints CI's wall time: 2290 s on 8 cores, of which the
        testmode bench takes its 20-minute limit at each corner.
    * - R10
      - vbn_cmfb had no port into the biquad.
