@@ -6,8 +6,14 @@ ib vdd ibias dc {ibias}
 rbias ibias 0 10meg
 cbias ibias 0 1p
 
-* 8 MHz clock with 1 ns edges from a 100 Ohm driver, held low when clocked = 0
-vclk clks 0 pulse(0 {vdd*clocked} 20n 1n 1n 61.5n 125n)
+* 8 MHz clock with 1 ns edges from a 100 Ohm driver
+* A held clock is a DC source, because a PULSE source of zero amplitude still
+* puts breakpoints at its edges and sets the time step of every transient.
+.if (clocked == 1)
+vclk clks 0 pulse(0 {vdd} 20n 1n 1n 61.5n 125n)
+.else
+vclk clks 0 dc 0
+.endif
 rclk clks clk 100
 
 * static control pins through 1 kOhm
