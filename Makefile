@@ -9,13 +9,29 @@ export TMPDIR ?= /tmp
 
 all: logic
 
-# controller as kit standard cells, finished as a SPICE subcircuit
-logic: build/torgm_ctrl.spice
+# controller as kit standard cells, finished as a SPICE subcircuit, and the
+# testmode deck's co-simulated controller with the top that runs it
+logic: build/torgm_ctrl.spice build/torgm_ctrl_cosim.vvp build/torgm_testmode.spice
 
-build/torgm_ctrl.spice: rtl/torgm_ctrl.sv scripts/torgm_ctrl_synth.tcl scripts/finish_netlist.py
+STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+build/torgm_ctrl.json build/torgm_ctrl.v &: rtl/torgm_ctrl.sv scripts/torgm_ctrl_synth.tcl
 	mkdir -p build
 	yosys -q -c scripts/torgm_ctrl_synth.tcl -l build/torgm_ctrl.yosys.log
+
+build/torgm_ctrl.spice: build/torgm_ctrl.json scripts/finish_netlist.py
 	$(PYTHON) scripts/finish_netlist.py build/torgm_ctrl.json -o $@
+
+# Icarus reports every edge-sensitive specify path of the kit's cells, which
+# it ignores, so its messages go to a log that is shown only on failure.
+build/torgm_ctrl_cosim.vvp: benches/torgm_ctrl_cosim.v build/torgm_ctrl.v
+	iverilog -g2012 -s torgm_ctrl_cosim -o $@ $^ \
+	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
+	  2> build/torgm_ctrl_cosim.log || { cat build/torgm_ctrl_cosim.log; rm -f $@; exit 1; }
+
+build/torgm_testmode.spice: circuit/torgm.spice scripts/testmode_top.py
+	mkdir -p build
+	$(PYTHON) scripts/testmode_top.py circuit/torgm.spice -o $@
 
 # Python packages of the measurement scripts and tests
 deps:

@@ -35,3 +35,4 @@ check -assert
 select -assert-none {t:$*}
 tee -o build/torgm_ctrl.stat stat -liberty $liberty
 write_json build/torgm_ctrl.json
+write_verilog -noattr build/torgm_ctrl.v
