@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(POST))
 
 import signals  # noqa: E402
@@ -139,39 +140,95 @@ def startup_arguments(*names):
 
 
 STEP, AVERAGE, FIRST = 8e-6, 1e-6, 2e-6
+UNITS, SUPPLY = 8, 1.2
 
 
-def sequencer_record(path, gains, swing=0.05, tail=STEP):
-    """Sequencer record: +swing then -swing in each step, output settling with 0.3 us.
+def sequencer_columns(time, gains, swing, pair_units, loop_units, settle):
+    """Input, output, supply and enables of a test-mode sequence on the given time points.
 
-    As in a deck, every input edge starts on a half-step boundary with a
-    simulator point there, so the averaging windows end just before it.
+    Before the first step and after the last the enables hold pair unit 0
+    and loop unit 0, as normal mode at code 0 and the wrapped counter do.
     """
-    boundaries = FIRST + np.arange(2 * len(gains) + 1) * STEP / 2
-    levels = [swing if half % 2 == 0 else -swing for half in range(2 * len(gains))] + [0.0]
+    steps = len(gains)
+    boundaries = FIRST + np.arange(2 * steps + 1) * STEP / 2
+    levels = [swing if half % 2 == 0 else -swing for half in range(2 * steps)] + [0.0]
     knots = [0.0]
     values = [0.0]
     for boundary, level in zip(boundaries, levels):
         knots += [boundary, boundary + 20e-9]
         values += [values[-1], level]
 
-    time = uneven_time(FIRST + len(gains) * STEP + tail, 5e-9, knots)
+    # the pair, like the enables, changes 1 ns after each step boundary
     level = np.interp(time, knots, values)
-    pair = np.clip(np.floor((time - FIRST) / STEP).astype(int), 0, len(gains) - 1)
+    step = np.floor((time - FIRST - 1e-9) / STEP).astype(int)
+    pair = np.clip(step, 0, steps - 1)
     source = level + 0.003
     goal = 0.02 + np.asarray(gains)[pair] * level
 
     output = np.empty_like(time)
     output[0] = goal[0]
-    decay = np.exp(-np.diff(time) / 0.3e-6)
+    decay = np.exp(-np.diff(time) / settle) if settle else np.zeros(time.size - 1)
     for index in range(1, time.size):
         output[index] = goal[index] + (output[index - 1] - goal[index]) * decay[index - 1]
-    return write_wrdata(path, {"time": time, "vind": source, "voutd": output})
+
+    running = (step >= 0) & (step < steps)
+    pair_on = np.where(running, np.asarray(pair_units)[np.clip(step, 0, steps - 1)], 0)
+    loop_on = np.where(running, np.asarray(loop_units)[np.clip(step, 0, steps - 1)], 0)
+    columns = {"time": time, "vind": source, "voutd": output,
+               "vdd": np.full(time.size, SUPPLY)}
+    for unit in range(UNITS):
+        columns[f"pe{unit}"] = np.where(pair_on == unit, SUPPLY, 0.0)
+    for unit in range(UNITS):
+        columns[f"le{unit}"] = np.where(loop_on == unit, SUPPLY, 0.0)
+    return columns
+
+
+def sequencer_record(path, gains, swing=0.05, tail=STEP, pair_units=None, loop_units=None):
+    """Sequencer record: +swing then -swing in each step, output settling with 0.3 us.
+
+    As in a deck, every input edge starts on a half-step boundary with a
+    simulator point there, so the averaging windows end just before it.
+    Pair unit k and loop unit 0 are on in step k unless told otherwise.
+    """
+    steps = len(gains)
+    pair_units = list(range(steps)) if pair_units is None else pair_units
+    loop_units = [0] * steps if loop_units is None else loop_units
+    boundaries = FIRST + np.arange(2 * steps + 1) * STEP / 2
+    edges = np.concatenate((boundaries, boundaries + 1e-9, boundaries + 2e-9, boundaries + 20e-9))
+    time = uneven_time(FIRST + steps * STEP + tail, 5e-9, edges)
+    columns = sequencer_columns(time, gains, swing, pair_units, loop_units, 0.3e-6)
+    return write_wrdata(path, columns)
 
 
 def sequencer_arguments(name, steps, start=FIRST):
-    return [name, "--input", "vind", "--output", "voutd", "--start", start,
+    return [name, "--input", "vind", "--output", "voutd", "--supply", "vdd",
+            "--pair-enable", "pe", "--loop-enable", "le", "--start", start,
             "--step", STEP, "--steps", steps, "--average", AVERAGE]
+
+
+# The test-mode cases in tests/cases are written by sequence_case_text: eight
+# steps at the given gains, on the edges and half-step boundaries alone, with
+# the output following the input at once.
+
+CASE_GAINS = [0.99, 0.98, 1.0, 0.97, 1.01, 0.99, 0.96, 1.02]
+CASE_SEQUENCES = {
+    "good": list(range(UNITS)),
+    "stuck": [0] * UNITS,
+    "reversed": list(reversed(range(UNITS))),
+}
+
+
+def sequence_case_text(pair_units):
+    boundaries = FIRST + np.arange(2 * UNITS + 1) * STEP / 2
+    time = np.union1d(
+        [0.0, FIRST + UNITS * STEP + STEP / 2],
+        np.concatenate((boundaries, boundaries + 1e-9, boundaries + 2e-9, boundaries + 20e-9)))
+    columns = sequencer_columns(time, CASE_GAINS, 0.05, pair_units, [0] * UNITS, 0)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
+    return "\n".join(lines) + "\n"
 
 
 # read_wrdata
@@ -477,6 +534,82 @@ def test_testmode_refuses_long_average(tmp_path):
     arguments = sequencer_arguments("testmode.txt", 2)
     arguments[-1] = 5e-6
     assert_failed(run("testmode", *arguments, folder=tmp_path))
+
+
+def test_testmode_refuses_stuck_sequence(tmp_path):
+    sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1, 1.0], pair_units=[0, 0, 0])
+    result = run("testmode", *sequencer_arguments("testmode.txt", 3), folder=tmp_path)
+    assert_failed(result)
+    assert "step 1: pair units [0]" in result.stderr
+
+
+def test_testmode_refuses_swapped_enables(tmp_path):
+    sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1, 1.0],
+                     pair_units=[0, 0, 0], loop_units=[0, 1, 2])
+    result = run("testmode", *sequencer_arguments("testmode.txt", 3), folder=tmp_path)
+    assert_failed(result)
+    assert "loop units [1]" in result.stderr
+
+
+def test_testmode_refuses_second_enable(tmp_path):
+    record = sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1])
+    columns = signals.read_wrdata(record)
+    columns["pe5"] = np.full(columns["time"].size, SUPPLY)
+    write_wrdata(record, columns)
+    result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
+    assert_failed(result)
+    assert "pair units [0, 5]" in result.stderr
+
+
+def test_testmode_refuses_enable_between_levels(tmp_path):
+    record = sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1])
+    columns = signals.read_wrdata(record)
+    columns["le3"] = np.full(columns["time"].size, SUPPLY / 2)
+    write_wrdata(record, columns)
+    result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
+    assert_failed(result)
+    assert "le3" in result.stderr
+
+
+def test_testmode_refuses_missing_enable(tmp_path):
+    record = sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1])
+    columns = signals.read_wrdata(record)
+    del columns["le7"]
+    write_wrdata(record, columns)
+    result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
+    assert_failed(result)
+    assert "no column le7" in result.stderr
+
+
+@pytest.mark.parametrize("case", list(CASE_SEQUENCES))
+def test_testmode_case_files_match_their_generator(case):
+    text = (ROOT / "tests" / "cases" / f"testmode_{case}.txt").read_text()
+    assert text == sequence_case_text(CASE_SEQUENCES[case])
+
+
+def test_testmode_good_case(tmp_path):
+    result = figures(run("testmode", *sequencer_arguments("testmode_good.txt", UNITS),
+                         folder=CASES))
+    assert result == [("pair_gain", pytest.approx(gain, abs=1e-6)) for gain in CASE_GAINS]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stuck", "step 1: pair units [0] and loop units [0] are on, not pair unit 1"),
+    ("reversed", "step 0: pair units [7] and loop units [0] are on, not pair unit 0"),
+])
+def test_testmode_bad_sequence_case_fails(case, message):
+    result = run("testmode", *sequencer_arguments(f"testmode_{case}.txt", UNITS), folder=CASES)
+    assert_failed(result)
+    assert message in result.stderr
+
+
+def test_testmode_truncated_case_fails(tmp_path):
+    lines = (CASES / "testmode_good.txt").read_text().splitlines()
+    cut = lines[:20] + [" ".join(lines[20].split()[:7])]
+    (tmp_path / "testmode.txt").write_text("\n".join(cut) + "\n")
+    result = run("testmode", *sequencer_arguments("testmode.txt", UNITS), folder=tmp_path)
+    assert_failed(result)
+    assert "line 21 has 7 values for 20 columns" in result.stderr
 
 
 # Faults common to every script

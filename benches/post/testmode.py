@@ -1,17 +1,58 @@
 #!/usr/bin/env python3
-"""DC gain of each input pair from the test-mode sequence."""
+"""DC gain of each input pair from the test-mode sequence, with the enables it ran on."""
+
+import numpy as np
 
 import signals
 
 MINIMUM_SWING = 1e-3
+UNITS = 8
+
+# An enable counts as high above 0.8 and as low below 0.2 of the supply.
+HIGH, LOW = 0.8, 0.2
+
+
+def enable_levels(time, supply, enables, moment, name):
+    """Indices of the high enables at moment; an enable between the levels fails."""
+    rail = float(np.interp(moment, time, supply))
+    if not rail > 0:
+        raise signals.SignalError(f"supply is {rail:g} V at {moment:g} s")
+    high = []
+    for unit, enable in enumerate(enables):
+        level = float(np.interp(moment, time, enable)) / rail
+        if level > HIGH:
+            high.append(unit)
+        elif level >= LOW:
+            raise signals.SignalError(
+                f"{name}{unit} at {moment:g} s is {level:.2f} of the supply, neither high nor low")
+    return high
+
+
+def check_sequence(time, supply, pair_enables, loop_enables, arguments):
+    """Fail unless exactly pair unit k and loop unit 0 are on at the middle of step k."""
+    for step in range(arguments.steps):
+        moment = arguments.start + (step + 0.5) * arguments.step
+        pair = enable_levels(time, supply, pair_enables, moment, arguments.pair_enable)
+        loop = enable_levels(time, supply, loop_enables, moment, arguments.loop_enable)
+        if pair != [step] or loop != [0]:
+            raise signals.SignalError(
+                f"step {step}: pair units {pair} and loop units {loop} are on, "
+                f"not pair unit {step} and loop unit 0")
 
 
 def measure(arguments):
     step, spread = arguments.step, arguments.average
     if spread > step / 2:
         raise signals.SignalError(f"averaging over {spread:g} s exceeds a half step of {step / 2:g} s")
-    time, (source, output) = signals.load(arguments.file, arguments.input, arguments.output)
+    if arguments.steps > UNITS:
+        raise signals.SignalError(f"{arguments.steps} steps for {UNITS} units")
+    pair_names = [f"{arguments.pair_enable}{unit}" for unit in range(UNITS)]
+    loop_names = [f"{arguments.loop_enable}{unit}" for unit in range(UNITS)]
+    time, (source, output, supply, *enables) = signals.load(
+        arguments.file, arguments.input, arguments.output, arguments.supply,
+        *pair_names, *loop_names)
     signals.check_window(time, arguments.start, arguments.start + arguments.steps * step)
+    check_sequence(time, supply, enables[:UNITS], enables[UNITS:], arguments)
 
     # each step holds the positive input in its first half, the negative in its second
     figures = []
@@ -34,6 +75,11 @@ def main():
     parser.add_argument("file")
     parser.add_argument("--input", required=True, metavar="COL")
     parser.add_argument("--output", required=True, metavar="COL")
+    parser.add_argument("--supply", required=True, metavar="COL")
+    parser.add_argument("--pair-enable", required=True, metavar="PREFIX",
+                        help="columns PREFIX0 to PREFIX7 hold pair_enable")
+    parser.add_argument("--loop-enable", required=True, metavar="PREFIX",
+                        help="columns PREFIX0 to PREFIX7 hold loop_enable")
     parser.add_argument("--start", required=True, type=signals.number, metavar="T0")
     parser.add_argument("--step", required=True, type=signals.positive, metavar="S")
     parser.add_argument("--steps", required=True, type=signals.whole_number, metavar="N")
