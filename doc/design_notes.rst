@@ -118,8 +118,8 @@ run would have taken most of an hour. Clock edges set the step. The
 transient decks now take ngspice's default reltol of 1e-3 and a trtol of
 20, which cut the iterations by 65% and moved the supply current by 0.1%.
 Benches whose logic does nothing in normal mode (hd3, startup, and the
-small-signal benches) hold the clock low; function, supply and testmode
-run it.
+small-signal benches) hold the clock low; function and supply run it. The
+testmode deck clocks a co-simulated controller instead (below).
 
 Testmode transient stops at counter edges
 -----------------------------------------
@@ -136,8 +136,54 @@ net. None ran through at tt. Tight tolerances (reltol 1e-4, chgtol 1e-16,
 abstol 1e-13) with the shunt and a 5 ns step took the controller alone
 through 12 us in 7 minutes, but the whole circuit advances about 3 us in 10
 minutes at tt, so the 65 us run would take over 3 hours a corner.
-The bench keeps those settings with a 20-minute limit, and the row stays
-open in signoff/pending with the three attempts.
+
+The testmode deck therefore runs the controller's gate-level netlist in
+Icarus through ngspice's d_cosim, compiled by ``make logic`` from the Yosys
+netlist with the kit's cell models. The 8 MHz clock is a digital source
+inside the co-simulated controller, so the analog circuit sees only the
+enable changes and the tester's input steps. The enables leave through
+dac_bridges into kit buffers as transistors, and the deck's top is
+circuit/torgm.spice with only the controller's card changed. Every other
+whole-circuit deck keeps the controller as transistors. The deck now takes
+ngspice's default reltol and a 100 ns maximum step; reltol 1e-4 read the
+same gains within 3e-5 at tt.
+
+The schematic runs (``signoff sim signoff/torgm.toml testmode --corner C``)
+give these pair gains, each the worst and best of the eight pairs, and the
+sequence check passes at every corner.
+
+==============  ============  ===========  ===========  ==========
+Corner          Worst         Best         Time points  Run time
+==============  ============  ===========  ===========  ==========
+tt_1p20V_27C    0.96645       0.96650      1,367        45 s
+ss_1p08V_m40C   0.96428       0.96434      1,328        36 s
+ff_1p32V_85C    0.96028       0.96030      1,350        38 s
+ss_1p08V_85C    0.95444       0.95444      1,326        42 s
+ff_1p32V_m40C   0.96898       0.96900      1,358        44 s
+==============  ============  ===========  ===========  ==========
+
+The run times are the wall time of the whole ``signoff sim`` call on one
+core, with ngspice's kit loading in it. The bench's limit is 2 minutes.
+Pair 0, the only step that starts without an enable change, reads up to
+5e-5 above the others. A run at tt with test mode starting 3.5 us later, so
+that pair 0 follows a full negative half step, read the same, so the
+difference is not the input's history. The gains sit 3 to 5% below one,
+about the 1/A0 loss expected from each unit's finite output resistance
+(A0 about 34).
+
+Enables low at the co-simulated operating point
+-----------------------------------------------
+The first co-simulated run started with every unit off. d_cosim holds each
+output at 0 through the operating point and passes the controller's first
+values only after the first time step, so the filter's outputs sat at 1.4 mV
+at t = 0 and the whole circuit started up from there while step 0 was
+already running. At tt pair 0 read 0.96658 against 0.96645 for the others.
+The
+co-simulation wrapper now sends bit 0 of each enable word inverted, and the
+deck inverts it back at the d_cosim port. At the operating point unit 0 of
+every cell is then on, as the controller gives at power-up with code 0,
+and no enable moves at the first step. A run with the output vector taken
+in the wrong bit order failed the sequence check at step 1, as it should.
 
 Standard-cell pin order
 -----------------------
