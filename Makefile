@@ -5,7 +5,7 @@ CORNER ?= tt_1p20V_27C
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all deps logic filter gmid review check test signoff pending clean
+.PHONY: all deps logic gds filter gmid review check test signoff pending clean
 
 all: logic
 
@@ -17,9 +17,16 @@ build/torgm_ctrl.spice: rtl/torgm_ctrl.sv scripts/torgm_ctrl_synth.tcl scripts/f
 	yosys -q -c scripts/torgm_ctrl_synth.tcl -l build/torgm_ctrl.yosys.log
 	$(PYTHON) scripts/finish_netlist.py build/torgm_ctrl.json -o $@
 
-# Python packages of the measurement scripts and tests
+# drawn unit array
+gds: build/gds/gm_array.gds
+
+build/gds/gm_array.gds: layout/gm_array.py
+	mkdir -p build/gds
+	$(PYTHON) layout/gm_array.py $@
+
+# Python packages of the layout, measurement scripts and tests
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # the filter at the typical corner, cutoff and Q at each code
 filter: deps logic
@@ -44,7 +51,7 @@ check: deps logic test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
