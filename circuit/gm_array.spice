@@ -1,4 +1,5 @@
 * gm_array: one programmable cell, eight units and an edge dummy at each end
+* Drawn by layout/gm_array.py; the extracted layout carries its wiring.
 .include gm_unit.spice
 .include unit_enable.spice
 .subckt gm_array inp inn outp outn vbn vbp vcmfb en0 en1 en2 en3 en4 en5 en6 en7 vdd vss
@@ -38,14 +39,7 @@ xu6 inp inn outp outn vtail6 vdummy6 vload6 vcm6 vdd vss gm_unit
 xen7 en7 vbn vbp vcmfb vtail7 vdummy7 vload7 vcm7 vdd vss unit_enable
 xu7 inp inn outp outn vtail7 vdummy7 vload7 vcm7 vdd vss gm_unit
 
+* edge dummy
 xedge1 vss vss vss vss vss vss vdd vdd vdd vss gm_unit
 
-* estimated bus wiring across ten slices of about 12 um
-xwinp inp vss cparasitic c=12f
-xwinn inn vss cparasitic c=12f
-xwoutp outp vss cparasitic c=12f
-xwoutn outn vss cparasitic c=12f
-xwvbn vbn vss cparasitic c=8f
-xwvbp vbp vss cparasitic c=8f
-xwvcmfb vcmfb vss cparasitic c=8f
 .ends gm_array

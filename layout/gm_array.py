@@ -29,8 +29,10 @@ ROW_PMOS = 21.35
 ROW_NMOS = 23.8
 
 # horizontal Metal3 tracks (centres)
+# The two inputs, and the two outputs, are kept apart to keep their
+# differential coupling small.
 TRACK = {
-    "inn": 12.0, "inp": 12.9, "outn": 14.85, "outp": 15.45,
+    "inn": 11.1, "inp": 13.6, "outn": 14.85, "outp": 16.65,
     "vcm": 17.25, "vload": 18.45, "vdummy": 19.05, "vtail": 19.65,
     "enb": 23.1, "en": 23.7, "vbn": 24.3, "vbp": 24.9, "vcmfb": 25.5,
 }
