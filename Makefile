@@ -1,11 +1,12 @@
 # torgm build and checks
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all deps logic gds filter gmid review check test signoff pending clean
+.PHONY: all deps logic gds array_png filter gmid review check test signoff pending clean
 
 all: logic
 
@@ -23,6 +24,10 @@ gds: build/gds/gm_array.gds
 build/gds/gm_array.gds: layout/gm_array.py
 	mkdir -p build/gds
 	$(PYTHON) layout/gm_array.py $@
+
+# picture of the drawn array for the notes, with KLayout's Python module (not run in CI)
+array_png: build/gds/gm_array.gds
+	$(PYTHON_EXE) layout/array_png.py $< doc/gm_array.png
 
 # Python packages of the layout, measurement scripts and tests
 deps:

@@ -172,3 +172,64 @@ so the fits now weight ngspice's own points by the time each covers. An
 ideal input step between two time points smeared into the testmode
 averaging window (0.902 read for 0.900), so each bench edge starts on the
 half-step boundary.
+
+Drawn unit array
+----------------
+gm_array is drawn by ``layout/gm_array.py`` (``make gds``) as ten slices of
+14.8 um in a row: an edge dummy, units 0 to 7 and an edge dummy, all in the
+same orientation. Every device runs its channel along y with its gate
+contact beside the channel. From the bottom, a slice holds the vss rail, the
+two tails, the input pair (A B B A) beside the dummy pair (C D D C) in 0.75 um
+fingers, the loads over the input pair, the vdd rail, the unit_enable PMOS
+and NMOS rows and a second vss rail. The buses run along the row on Metal3,
+and each en pin enters its slice from the top edge on Metal2. The edge dummies
+have no enable rows, and their gates are tied to the rails in Metal1.
+
+.. image:: gm_array.png
+
+The figures below are from ``signoff run signoff/gm_array.toml``, with the
+schematic figure from ``signoff sim signoff/gm_array.toml array --corner
+ss_1p08V_m40C --schematic``.
+
+=======================================  ===================================
+Check or figure                          Result
+=======================================  ===================================
+DRC, kit KLayout deck                    no violation
+LVS, Magic and netgen                    212 devices, 17 ports match
+Area                                     3952.8 um²
+Wiring capacitance, all nets             494.5 fF
+gm_ratio_err_pct, ss_1p08V_m40C          0.021% extracted, 0.018% schematic
+=======================================  ===================================
+
+Estimated wire loads left in the drawn array
+--------------------------------------------
+The first LVS run refused the schematic, because its cparasitic wire
+estimates are ideal elements with nothing drawn for them. They were removed
+from ``circuit/gm_array.spice``, since the extracted layout now carries the
+wiring, so a ``--schematic`` run no longer includes any bus wiring.
+
+Coupling between the differential buses
+---------------------------------------
+The first extraction had the two input tracks and the two output tracks
+0.3 um apart along the whole row, which gave 21.7 fF from inp to inn and
+22.7 fF from outp to outn in each array. A differential signal sees twice
+such a coupling. We moved inn and inp 2.2 um apart over the input fingers
+and outp over the loads, away from outn. The output coupling fell to 5.0 fF.
+The input coupling is still 15.1 fF, most of it between the gate poly of
+neighbouring A and B fingers, which the interdigitation needs.
+
+Extracted unit gm below the schematic's
+---------------------------------------
+The extracted array reads a transconductance 1.1% below the schematic's
+at code 7, ss_1p08V_m40C (118.5 uS against 119.9 uS). The extracted
+netlist simulates each 0.75 um finger on its own, so narrow-width effects
+apply that a single 1.5 um device doesn't have. The shift is the same at
+every code, and the ratio row moves by less than 0.01%.
+
+With the drawn array in every cell of the filter, the ac bench at
+tt_1p20V_27C (``signoff sim signoff/torgm.toml ac``) reads a code-7 cutoff
+of 3.884 MHz against 3.952 MHz with the schematic array, and Q from 0.744 to
+0.770 against 0.728 to 0.753. Node 1 carries the wiring of five array ports
+on half of node 2's capacitance, so its share of the added capacitance is
+the larger one and Q rises. C1 and C2 are still those sized from the
+schematic, before this extraction.

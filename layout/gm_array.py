@@ -151,8 +151,10 @@ def analog_core(x0, unit):
         rect(METAL1, x + 0.02, load["top"] - 0.13, x + 0.58, 20.6)
         # drain to its finger's drain
         rect(METAL1, x + 0.02, fingers[i][1]["top"] - 0.13, x + 0.58, load["bottom"] + 0.13)
+        # outn taps the bridge at its own track, outp rises over the load to its track
         if unit:
-            drop(x + 0.3, 14.85 if i in (0, 3) else 15.45, "outn" if i in (0, 3) else "outp")
+            net = "outn" if i in (0, 3) else "outp"
+            drop(x + 0.3, TRACK["outn"] if net == "outn" else 15.45, net)
 
     # load gates joined in pairs
     mid = loads[0]["gate"][1]

@@ -32,8 +32,8 @@ capacitance through a switched dummy pair.
 Schematic figures from the full sign-off run `signoff run signoff/torgm.toml`
 (the run CI makes), over the three corners of the locked limits:
 tt (1.20 V, 27 C), ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs
-passives). No layout is drawn yet, so nothing here is from an extracted
-netlist.
+passives). The figures predate the drawn unit array, so all of them are from
+the schematic.
 
 | Row | Limit | Worst figure | Corner of the worst | Status |
 |---|---|---|---|---|
@@ -73,6 +73,7 @@ make and Python 3; the two commands below install the Python packages they use.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; biquad and torgm are the two levels above |
+| layout/ | the gdstk script that draws gm_array (`make gds`) and the script behind doc/gm_array.png (`make array_png`) |
 | rtl/ | torgm_ctrl in SystemVerilog |
 | scripts/ | synthesis of torgm_ctrl onto the kit cells and the script that finishes its SPICE netlist |
 | benches/ | one ngspice deck a bench, and benches/post/ with the measurement scripts |
