@@ -1,11 +1,12 @@
 # torgm build and checks
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all deps logic filter gmid review check test signoff pending clean
+.PHONY: all deps logic gds array_png filter gmid review check test signoff pending clean
 
 all: logic
 
@@ -33,9 +34,20 @@ build/torgm_testmode.spice: circuit/torgm.spice scripts/testmode_top.py
 	mkdir -p build
 	$(PYTHON) scripts/testmode_top.py circuit/torgm.spice -o $@
 
-# Python packages of the measurement scripts and tests
+# drawn unit array
+gds: build/gds/gm_array.gds
+
+build/gds/gm_array.gds: layout/gm_array.py
+	mkdir -p build/gds
+	$(PYTHON) layout/gm_array.py $@
+
+# picture of the drawn array for the notes, with KLayout's Python module (not run in CI)
+array_png: build/gds/gm_array.gds
+	$(PYTHON_EXE) layout/array_png.py $< doc/gm_array.png
+
+# Python packages of the layout, measurement scripts and tests
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # the filter at the typical corner, cutoff and Q at each code
 filter: deps logic
@@ -60,7 +72,7 @@ check: deps logic test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
