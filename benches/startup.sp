@@ -81,9 +81,9 @@ foreach run 0 1 2 3 4 5
   end
   reset
   if $run < 2
-    tran 5n 30u 0 20n uic
+    tran 5n 24u 0 100n uic
   else
-    tran 5n 30u 0 20n
+    tran 5n 24u 0 100n
   end
   let cmout = (v(outp) + v(outn)) / 2
   let cmin = (v(inp) + v(inn)) / 2

@@ -23,23 +23,19 @@ xrcp inp vref vss rhigh w=0.5u l=90u
 xrcn inn vref vss rhigh w=0.5u l=90u
 
 * integrating capacitors with their lead resistors
-* Totals a side, devices and wiring included: C2 = 6.26 pF, and C1 = 3.69 pF
-* for C1/C2 = 0.5 (1 + 6/A0) at the measured unit A0 of 34, with devices
-* taken as 0.55 pF on node 1 and 0.30 pF on node 2. The unit bench read the
-* input capacitance at half then; the devices add about 0.97 and 0.51 pF,
-* so C1/C2 is about 0.63 and Q about 4% high, within its window.
-* The rppd leads (120 and 62 Ohm) cancel the units' excess phase. Set from
-* the 1.3 degrees of lag at 4 MHz alone (295 and 154 Ohm) they overcorrected
-* the cutoff at code 7 by 1.7% at ss, so they were trimmed to 0.4 of that
-* on the ac bench at ss, where the cutoff ratio is judged.
-xc1p n1p c1p cap_cmim w=45.7u l=45.7u
-xc1n n1n c1n cap_cmim w=45.7u l=45.7u
-xr1p c1p vss vss rppd w=4u l=1.55u
-xr1n c1n vss vss rppd w=4u l=1.55u
+* C1 is sized on the extracted array for Q centred on 0.707 over the five
+* corners (0.68 to 0.74 on the ac bench); C2 sets the cutoff.
+* The rppd leads (about 140 and 170 Ohm) cancel the units' excess phase.
+* The node-2 lead moves the code-7 cutoff and Q most, and was set on the ac
+* bench at ss, -40 C for the cutoff ratio; the node-1 lead keeps its RC with C1.
+xc1p n1p c1p cap_cmim w=42.3u l=42.3u
+xc1n n1n c1n cap_cmim w=42.3u l=42.3u
+xr1p c1p vss vss rppd w=4u l=1.84u
+xr1n c1n vss vss rppd w=4u l=1.84u
 xc2p outp c2p cap_cmim w=63u l=63u
 xc2n outn c2n cap_cmim w=63u l=63u
-xr2p c2p vss vss rppd w=8u l=1.64u
-xr2n c2n vss vss rppd w=8u l=1.64u
+xr2p c2p vss vss rppd w=8u l=4.92u
+xr2n c2n vss vss rppd w=8u l=4.92u
 
 * estimated wiring of the two nodes across four arrays
 xw1p n1p vss cparasitic c=40f
