@@ -31,12 +31,12 @@ gmid:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gmid/
 	cd build/gmid && ngspice -b $(CURDIR)/sizing/gmid.sp > gmid.log
 
-# design-review runs: unit figures at each corner, the unit-gm spread at ss
-# and operating points
+# design-review runs: unit figures at each corner, the unit-gm spread at ss,
+# and operating points at both slow corners
 review: logic
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C --samples 0
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner ss_1p08V_m40C --samples 40
-	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C
+	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C,ss_1p08V_85C --out build/signoff/review_oppoint
 
 # everything CI runs: build, the project's own tests, then sign-off
 check: deps logic test signoff pending
