@@ -1,5 +1,4 @@
 follower bench: loop gain and closed-loop response of both output followers into 5 pF
-.param ibias=10u vdd=1.2
 
 * supply and the followers' bias diode, as the bias block serves it
 vdd vdd 0 {vdd}
