@@ -2,10 +2,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
+JOBS ?= 2
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all deps logic filter gmid review check test signoff pending clean
+.PHONY: all deps logic filter gmid review crossings check test signoff pending clean
 
 all: logic
 
@@ -36,7 +37,18 @@ gmid:
 review: logic
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C --samples 0
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner ss_1p08V_m40C --samples 40
-	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C,ss_1p08V_85C --out build/signoff/review_oppoint
+	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C,ss_1p08V_85C -j $(JOBS) --out build/signoff/review_oppoint
+
+# each block's shortest bench once at the crossings outside CI's corners,
+# every figure kept in build/signoff/crossings.txt and the locked rows in
+# the run's spec/table.md
+CROSSINGS = ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs
+crossings: logic
+	$(SIGNOFF) validate review/crossings.toml
+	@status=0; $(SIGNOFF) sim review/crossings.toml unit cmfb follower ac startup \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings \
+	  > build/signoff/crossings.txt 2>&1 || status=1; \
+	cat build/signoff/crossings.txt; exit $$status
 
 # everything CI runs: build, the project's own tests, then sign-off
 check: deps logic test signoff pending
