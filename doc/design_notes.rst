@@ -172,3 +172,165 @@ so the fits now weight ngspice's own points by the time each covers. An
 ideal input step between two time points smeared into the testmode
 averaging window (0.902 read for 0.900), so each bench edge starts on the
 half-step boundary.
+
+Headroom at the slow and hot corner
+-----------------------------------
+The oppoint bench at ss_1p08V_85C finds two devices out of saturation that
+hold at ss_1p08V_m40C. The cascode xpnc in the bias block's vbp leg has
+19 mV of Vds. Its gate comes from xcasd, a narrow long device at 2.9 uA whose
+Vgs rises to 0.71 V when hot, while the PMOS diode xpd takes 0.71 V from a
+1.08 V supply, so vbp sits only just above the cascode's source. The mirror
+device xpn below it keeps 99 mV of margin, so vbp still carries the right
+current, but the cascode does nothing there. Node 2's sense devices
+xcm2.xa2 and xcm2.xb2 are 36 mV into triode at 0.75 V input common mode,
+because their sources follow the input up while the PMOS diodes hold their
+drains near 0.5 V. The node common-mode errors stay within 11 mV at every
+point, so the loop still regulates at DC. Neither is mended yet.
+
+No cascode gate can fix the first. At 0.37 V, vbp is below the 0.42 V of
+Vdsat that xpn and xpnc need together there (0.25 and 0.16 V), so a lower
+gate only moves the triode region down to xpn. A leg with lower Vdsat (wider
+devices) or without the cascode is the likely fix. For the sense devices,
+wider diodes xdx and xdy would raise their drains. Either change wants the
+oppoint and cmfb benches at all five corners afterwards.
+
+Crossings outside CI
+--------------------
+The locked corners pair slow transistors with high passives and fast with
+low. Before the corners are closed, each block's shortest bench runs once
+at three crossings that the specification's ranges allow. They are defined
+in ``review/crossings.toml``, which includes the locked limits, so
+``signoff sim`` judges the locked rows there too, and CI does not run it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 20 18
+
+   * - Corner
+     - Process, supply, temperature
+     - Passives
+     - ibias (PTAT)
+     - Why
+   * - ff_1p08V_85C
+     - ff, 1.08 V, 85 C
+     - bcs
+     - 11.932 uA
+     - fast and hot at low supply
+   * - ss_1p20V_85C_bcs
+     - ss, 1.20 V, 85 C
+     - bcs
+     - 11.932 uA
+     - the units' lag and the sense headroom are worst hot
+   * - ff_1p32V_m40C_wcs
+     - ff, 1.32 V, -40 C
+     - wcs
+     - 7.768 uA
+     - the rppd leads over-correct the most on the fastest units
+
+The figures below are from the schematic, made by ``make crossings``, which
+runs ``signoff sim review/crossings.toml unit cmfb follower ac startup
+--corner ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs -j 2 --out
+build/signoff/crossings``. The cutoff ratio error is code k's cutoff over
+code 7's against (k+1)/8, the worst of codes 0 to 6, from the ac bench's
+figures of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 16 16 16 10
+
+   * - Bench
+     - Figure
+     - ff_1p08V_85C
+     - ss_1p20V_85C_bcs
+     - ff_1p32V_m40C_wcs
+     - Row
+   * - unit
+     - unit_gm_us_c0, unit_gm_us_c7 (uS)
+     - 15.30, 14.50
+     - 13.95, 13.81
+     - 16.11, 16.11
+     -
+   * - unit
+     - unit_gm_rel
+     - 1.055
+     - 1.011
+     - 1.000
+     -
+   * - unit
+     - unit_phase_4mhz_deg_c7
+     - -1.57
+     - -1.54
+     - -1.33
+     -
+   * - unit
+     - cin_ff_c0, go_us_c0
+     - 438.1, 0.698
+     - 409.9, 0.450
+     - 410.7, 0.422
+     -
+   * - cmfb
+     - pm_deg, node 1 and 2 at code 0, then at code 7
+     - 71.6, 75.4, 90.1, 68.7
+     - 71.6, 75.4, 86.2, 67.9
+     - 70.2, 70.2, 80.7, 62.3
+     - cmfb_pm, met
+   * - follower
+     - pm_deg
+     - 62.5
+     - 63.4
+     - 67.1
+     - follower_pm, met
+   * - follower
+     - bw_mhz, ugf_mhz
+     - 44.4, 26.7
+     - 43.0, 26.1
+     - 39.1, 25.0
+     - follower_bw, met
+   * - follower
+     - gain_4mhz_db
+     - +0.010
+     - +0.007
+     - -0.008
+     -
+   * - ac
+     - fc_c0, fc_c7 (MHz)
+     - 0.516, 4.029
+     - 0.492, 3.990
+     - 0.480, 3.881
+     - cutoff_c0 to c7, met
+   * - ac
+     - cutoff against its nominal, over codes
+     - +0.2 to +3.3%
+     - -1.8 to -0.2%
+     - -4.1 to -3.0%
+     -
+   * - ac
+     - q, over codes
+     - 0.710 to 0.748
+     - 0.732 to 0.763
+     - 0.733 to 0.754
+     - q, met
+   * - ac
+     - cutoff ratio error, worst code
+     - +2.54% (code 0)
+     - -1.51% (code 1)
+     - -1.15% (code 0)
+     -
+   * - startup
+     - settle_us: supply ramp at codes 0 and 7, then nodes from vss and
+       vdd at code 0, then at code 7
+     - 8.68, 8.37, 1.73, 2.71, 0.63, 0.68
+     - 8.78, 7.34, 1.67, 3.71, 0.62, 0.80
+     - 7.70, 7.31, 1.07, 8.15, 0.68, 1.32
+     - startup, met
+
+Every block works at the three crossings and every locked row that these
+benches hold is met. Two figures are worth a look. At ff_1p08V_85C the unit
+bench reads unit 0's gm at code 0 5.5% above its share at code 7, the
+same as V5 at ff_1p32V_85C, so that effect follows process and temperature
+and not the supply. The ac bench shows it as a +2.5% code-0 ratio error
+there. The kit's rppd and rhigh models warn that the followers' nulling
+resistors and the input common-mode resistors exceed their vmax during the
+operating point's gmin stepping at ss_1p20V_85C_bcs and ff_1p32V_m40C_wcs,
+and during the start-up transients at all three crossings. The warnings are
+not yet traced.

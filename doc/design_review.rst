@@ -7,7 +7,10 @@ they could show with a worked case. The table keeps each finding, the fix
 carried into the first cut, and the run that covers it. Figures are from
 the schematic, in the runs named in the last column (``signoff run
 signoff/torgm.toml`` is the full sign-off run that CI makes; ``make review``
-runs the unit and oppoint benches at the corners named).
+runs the unit bench and, with ``signoff sim signoff/torgm.toml oppoint
+--corner ss_1p08V_m40C,ss_1p08V_85C``, the oppoint bench at both slow
+corners). The review of the first cut added the rows V1 to V8, of which the
+table carries those that have been worked.
 
 .. list-table::
    :header-rows: 1
@@ -65,16 +68,19 @@ runs the unit and oppoint benches at the corners named).
        mirror, so the sense drains sit near vdd - 0.5 V.
      - oppoint bench at ss_1p08V_m40C (make review), codes 0 and 7, input
        common mode at 0.65 and 0.75 V and +-100 mV differential: worst
-       saturation margin 59.9 mV over every analog device, which the
-       bench's log lists one by one. The first runs found the reference's
-       cascode in triode and the cmfb out of range; see the design notes.
+       saturation margin 59.9 mV, on node 2's sense device xcm2.xa1 at
+       code 7 and 0.75 V, over every analog device that the netlist holds
+       (row V3). The first runs found the reference's cascode in triode and
+       the cmfb out of range; see the design notes.
    * - R6
      - Short-channel pass switches barely conduct a 0.5 V bias line at ss,
        -40 C, putting a pole of a few MHz in the common-mode loop.
      - Medium (cmfb_pm, every row at ss)
      - Pass gates of L = 1 um, NMOS and PMOS together.
-     - oppoint bench at ss_1p08V_m40C: the pole of every bias switch of unit
-       0 in each cell with its gate load, 122 MHz or more.
+     - oppoint bench at ss_1p08V_m40C: every switched node with its gate
+       load, 126.1 MHz or more (a unit tail gate, 7.33 kOhm into 172 fF).
+       The vcmfb and vbp gates of the loads, which sit in the common-mode
+       loop, are at 417 and 437 MHz (row V3).
    * - R7
      - Node 2 at code 0 slews back from a rail at 33 mV/us, near the 20 us
        row at ss, -40 C.
@@ -107,3 +113,26 @@ runs the unit and oppoint benches at the corners named).
      - High (first netlist)
      - vbn_cmfb is a biquad port.
      - Every whole-circuit deck; a floating bias would fail them.
+   * - V3
+     - The oppoint bench named xbias.xrefc, which the bias rework removed,
+       and left out the vbn leg (xtp, xtd) and every pass gate, so its
+       59.9 mV was not a figure of the present bias block.
+     - Medium (R5 and R6 figures unsupported)
+     - The deck writes ngspice's expanded netlist and, at each point, the
+       operating point of every MOS. benches/post/oppoint.py takes the
+       device list from those files and leaves out the controller. Devices
+       gated by an enable, directly or through an enable inverter, are
+       switches and are judged by on-resistance and pole. Other devices
+       under 50 nA are off by design, and the rest are judged by PSP's
+       vsat. Tests in tests/test_oppoint.py.
+     - Schematic, ``signoff sim signoff/torgm.toml oppoint --corner
+       ss_1p08V_m40C,ss_1p08V_85C`` (make review), 994 analog devices, 512
+       of them switches on 208 nodes. At ss_1p08V_m40C: sat_margin_mv 59.9
+       (xcm2.xa1), switch_pole_mhz 126.1, against 50 mV and 50 MHz. At
+       ss_1p08V_85C: sat_margin_mv -145.5 on the bias block's cascode
+       xbias.xpnc (19 mV of Vds), then -35.6 on node 2's sense devices
+       xcm2.xa2 and xcm2.xb2 at 0.75 V input common mode. Its
+       switch_pole_mhz is 67.7 (a unit tail gate, 12.4 kOhm into 190 fF).
+       Open, see the design notes. For reference at tt_1p20V_27C
+       (``--corner tt_1p20V_27C``): 72.3 mV (xin.xu0.xmt at 0.65 V) and
+       161.7 MHz.

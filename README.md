@@ -68,7 +68,9 @@ make and Python 3; the two commands below install the Python packages they use.
     make check     # builds everything, runs the project's tests and the sign-off
 
 `.ci/run` calls `make check`. `make review` runs the design-review benches
-(unit and oppoint) and `make gmid` writes the gm/ID tables used for sizing.
+(unit and oppoint), `make crossings` runs each block's shortest bench at the
+corners between the locked ones, and `make gmid` writes the gm/ID tables used
+for sizing.
 
 | Folder | Contents |
 |---|---|
@@ -78,6 +80,7 @@ make and Python 3; the two commands below install the Python packages they use.
 | benches/ | one ngspice deck a bench, and benches/post/ with the measurement scripts |
 | sizing/ | the gm/ID sweep deck |
 | signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
+| review/ | the crossings' configuration, which CI does not run |
 | tests/ | pytest tests of the scripts, their cases, and the planted faults |
 | doc/ | design review and design notes |
 
