@@ -28,8 +28,13 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 *   triode by design, so each is judged by its on-resistance and the pole it
 *   makes with the capacitance of the node it drives (a gate, mostly).
 * - Every other device carrying under 50 nA is off by design (the dummy pair
-*   of an on unit, units and cmfb slices above the code, the edge dummies);
-*   the log lists them. The rest are judged by PSP's vsat = vds - vdsat.
+*   of an on unit, units and cmfb slices above the code, the edge dummies),
+*   and oppoint_report.txt lists them. The rest are judged by PSP's
+*   vsat = vds - vdsat. Off devices leak up to 19 nA at ff, 85 C, and the
+*   least current of an on device is 0.24 uA (a pair side at 100 mV).
+* - A switched node counts at a point when one of its switches has more
+*   than 0.2 V of gate drive; a rail-driven gate has either about vdd - 0.7 V
+*   or none.
 *
 * The first Newton attempt from zero never converged on this circuit, so the
 * operating point starts with gmin stepping.

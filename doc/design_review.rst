@@ -135,4 +135,5 @@ table carries those that have been worked.
        switch_pole_mhz is 67.7 (a unit tail gate, 12.4 kOhm into 190 fF).
        Open, see the design notes. For reference at tt_1p20V_27C
        (``--corner tt_1p20V_27C``): 72.3 mV (xin.xu0.xmt at 0.65 V) and
-       161.7 MHz.
+       161.7 MHz. At ff_1p32V_85C and ff_1p32V_m40C (``--corner
+       ff_1p32V_85C,ff_1p32V_m40C``): 61.2 and 97.6 mV, 163.1 and 314.2 MHz.
