@@ -33,8 +33,8 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 *   vsat = vds - vdsat. Off devices leak up to 19 nA at ff, 85 C, and the
 *   least current of an on device is 0.24 uA (a pair side at 100 mV).
 * - A switched node counts at a point when one of its switches has more
-*   than 0.2 V of gate drive; a rail-driven gate has either about vdd - 0.7 V
-*   or none.
+*   than 0.2 V of gate drive. Over the four corners run, on switches had
+*   0.34 V or more (a PMOS passing vbn) and off ones under 1 mV.
 *
 * The first Newton attempt from zero never converged on this circuit, so the
 * operating point starts with gmin stepping.
