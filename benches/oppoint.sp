@@ -17,7 +17,7 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 * Four points at codes 0 and 7: input common mode at 0.65 and 0.75 V, and
 * +-100 mV differential at 0.7 V, so each side of both nodes moves by 50 mV.
 * The deck writes ngspice's own expanded netlist and, at each point, the
-* operating point of every MOS; benches/post/oppoint.py takes the device
+* operating point of every MOS. benches/post/oppoint.py takes the device
 * list from those files, so nothing here names a device.
 *
 * Device roles, as the post script applies them:
@@ -41,6 +41,8 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 .option noopiter
 .control
 save v(xdut.xcore.n1p) v(xdut.xcore.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xcore.vref)
+* altshow prints whole instance names, where the default table cuts them
+* at 20 characters
 set altshow
 listing expand > oppoint_netlist.txt
 foreach c 0 7
