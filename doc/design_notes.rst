@@ -281,6 +281,7 @@ the larger one and Q rises. C1 and C2 are still those sized from the
 schematic, before this extraction. The same bench with the drawn array reads
 Q up to 0.788 at ff_1p32V_m40C (limit 0.813) and a code-0 cutoff of
 0.396 MHz at ss_1p08V_85C (limit 0.375 MHz).
+
 Headroom at the slow and hot corner
 -----------------------------------
 The oppoint bench at ss_1p08V_85C finds two devices out of saturation that
