@@ -71,7 +71,7 @@ review: logic
 # every figure kept in build/signoff/crossings.txt and the locked rows in
 # the run's spec/table.md
 CROSSINGS = ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs
-crossings: logic
+crossings: logic gds
 	$(SIGNOFF) validate review/crossings.toml
 	@status=0; $(SIGNOFF) sim review/crossings.toml unit cmfb follower ac startup \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings \

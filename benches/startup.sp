@@ -80,8 +80,10 @@ foreach run 0 1 2 3 4 5
     alterparam rail = 1
   end
   reset
+  * A ramp needs its 20 ns step: at 50 ns the cold corners stop with
+  * "timestep too small" as vdd passes 0.47 V at code 7.
   if $run < 2
-    tran 5n 24u 0 100n uic
+    tran 5n 24u 0 20n uic
   else
     tran 5n 24u 0 100n
   end

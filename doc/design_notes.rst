@@ -443,3 +443,28 @@ resistors and the input common-mode resistors exceed their vmax during the
 operating point's gmin stepping at ss_1p20V_85C_bcs and ff_1p32V_m40C_wcs,
 and during the start-up transients at all three crossings. The warnings are
 not yet traced.
+
+Unit gm at code 0 above its share at ff and 85 C
+------------------------------------------------
+The unit bench reads unit 0's gm at code 0 5.5% above an eighth of the
+array's gm at code 7 at ff_1p32V_85C (unit_gm_rel 1.055), and 1.0% above it
+at ss_1p08V_85C, while the cold corners read 1.000. The cause is the tails
+of the seven off units. Their gates sit at vss, but at ff and 85 C a
+w = 3u, l = 8u tail still leaks 8.3 nA at zero Vgs. The loads of an off unit
+are railed off, so that current is drawn through the unit's own input pair
+from the output nodes. Each pair device then runs in weak inversion at
+4.2 nA with a gm of 0.114 uS. A hand-run operating point of the array at
+ff_1p32V_85C (unit bench circuit, outputs held at 0.7 V) reads 14.56 uS for
+unit 0 alone and 15.36 uS for the array at code 0, and the difference is
+the seven off pairs (7 x 0.114 uS). With every unit on, the off pairs are
+gone and each unit gives its own 14.56 uS.
+
+The leak adds the same small gm and output conductance to every cell at
+code 0, so the code-0 cutoff rises and Q falls. It is not mended in this
+revision. A stacked switch under each tail would cut the leak by an order
+of magnitude, but it puts a series device in every tail, and its
+on-resistance mismatch degenerates the tail current that sets the ratio
+at the mismatch corner, where the leak is 0.01%. The cutoff ratio row is
+judged at ss_1p08V_m40C and the array's own row there too. The table gives
+the code-0 cutoff times eight over the code-7 cutoff at every corner, from
+the ac bench of the full sign-off run on the extracted array.
