@@ -23,19 +23,20 @@ xrcp inp vref vss rhigh w=0.5u l=90u
 xrcn inn vref vss rhigh w=0.5u l=90u
 
 * integrating capacitors with their lead resistors
-* C1 is sized on the extracted array for Q centred on 0.707 over the five
-* corners (0.68 to 0.74 on the ac bench); C2 sets the cutoff.
+* Sized on the extracted array: C2 sets the cutoff, which spans -20% (ss,
+* 1.08 V, 85 C) to +17% (ff, 1.32 V, -40 C) of nominal, and C1 centres Q on
+* 0.707 over the five corners (0.68 to 0.74 on the ac bench).
 * The rppd leads (about 140 and 170 Ohm) cancel the units' excess phase.
 * The node-2 lead moves the code-7 cutoff and Q most, and was set on the ac
 * bench at ss, -40 C for the cutoff ratio; the node-1 lead keeps its RC with C1.
-xc1p n1p c1p cap_cmim w=42.3u l=42.3u
-xc1n n1n c1n cap_cmim w=42.3u l=42.3u
-xr1p c1p vss vss rppd w=4u l=1.84u
-xr1n c1n vss vss rppd w=4u l=1.84u
-xc2p outp c2p cap_cmim w=63u l=63u
-xc2n outn c2n cap_cmim w=63u l=63u
-xr2p c2p vss vss rppd w=8u l=4.92u
-xr2n c2n vss vss rppd w=8u l=4.92u
+xc1p n1p c1p cap_cmim w=41.8u l=41.8u
+xc1n n1n c1n cap_cmim w=41.8u l=41.8u
+xr1p c1p vss vss rppd w=4u l=1.88u
+xr1n c1n vss vss rppd w=4u l=1.88u
+xc2p outp c2p cap_cmim w=62.4u l=62.4u
+xc2n outn c2n cap_cmim w=62.4u l=62.4u
+xr2p c2p vss vss rppd w=8u l=5u
+xr2n c2n vss vss rppd w=8u l=5u
 
 * estimated wiring of the two nodes across four arrays
 xw1p n1p vss cparasitic c=40f
