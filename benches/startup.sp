@@ -80,12 +80,13 @@ foreach run 0 1 2 3 4 5
     alterparam rail = 1
   end
   reset
-  * A ramp needs its 20 ns step: at 50 ns the cold corners stop with
-  * "timestep too small" as vdd passes 0.47 V at code 7.
+  * Keep the 20 ns step: at 50 and 100 ns the runs at -40 C stop with
+  * "timestep too small", on the ramp as vdd passes 0.47 V and just after
+  * held nodes are let go.
   if $run < 2
     tran 5n 24u 0 20n uic
   else
-    tran 5n 24u 0 100n
+    tran 5n 24u 0 20n
   end
   let cmout = (v(outp) + v(outn)) / 2
   let cmin = (v(inp) + v(inn)) / 2

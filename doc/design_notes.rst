@@ -293,7 +293,7 @@ device xpn below it keeps 99 mV of margin, so vbp still carries the right
 current, but the cascode does nothing there. Node 2's sense devices
 xcm2.xa2 and xcm2.xb2 are 36 mV into triode at 0.75 V input common mode,
 because their sources follow the input up while the PMOS diodes hold their
-drains near 0.5 V. The node common-mode errors stay within 11 mV at every
+drains near 0.5 V. The node common-mode errors stay within 12 mV at every
 point, so the loop still regulates at DC. Neither is mended yet.
 
 No cascode gate can fix the first. At 0.37 V, vbp is below the 0.42 V of
@@ -336,10 +336,11 @@ in ``review/crossings.toml``, which includes the locked limits, so
      - 7.768 uA
      - the rppd leads over-correct the most on the fastest units
 
-The figures below are from the schematic, made by ``make crossings``, which
-runs ``signoff sim review/crossings.toml unit cmfb follower ac startup
---corner ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs -j 2 --out
-build/signoff/crossings``. The cutoff ratio error is code k's cutoff over
+The figures below are from the extracted array with every other block as
+its schematic, made by ``make crossings JOBS=4``, which runs ``signoff sim
+review/crossings.toml unit cmfb follower ac startup --corner
+ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs -j 4 --out
+build/signoff/crossings`` on the final capacitors and leads. The cutoff ratio error is code k's cutoff over
 code 7's against (k+1)/8, the worst of codes 0 to 6, from the ac bench's
 figures of the same run.
 
@@ -355,9 +356,9 @@ figures of the same run.
      - Row
    * - unit
      - unit_gm_us_c0, unit_gm_us_c7 (uS)
-     - 15.30, 14.50
-     - 13.95, 13.81
-     - 16.11, 16.11
+     - 15.28, 14.48
+     - 13.92, 13.77
+     - 15.96, 15.95
      -
    * - unit
      - unit_gm_rel
@@ -367,21 +368,21 @@ figures of the same run.
      -
    * - unit
      - unit_phase_4mhz_deg_c7
-     - -1.57
-     - -1.54
-     - -1.33
+     - -1.61
+     - -1.59
+     - -1.38
      -
    * - unit
      - cin_ff_c0, go_us_c0
-     - 438.1, 0.698
-     - 409.9, 0.450
-     - 410.7, 0.422
+     - 491.1, 0.683
+     - 462.7, 0.426
+     - 463.2, 0.396
      -
    * - cmfb
      - pm_deg, node 1 and 2 at code 0, then at code 7
-     - 71.6, 75.4, 90.1, 68.7
-     - 71.6, 75.4, 86.2, 67.9
-     - 70.2, 70.2, 80.7, 62.3
+     - 75.1, 76.6, 96.8, 69.9
+     - 75.4, 76.6, 92.9, 69.1
+     - 73.2, 72.3, 85.5, 63.8
      - cmfb_pm, met
    * - follower
      - pm_deg
@@ -403,42 +404,42 @@ figures of the same run.
      -
    * - ac
      - fc_c0, fc_c7 (MHz)
-     - 0.516, 4.029
-     - 0.492, 3.990
-     - 0.480, 3.881
+     - 0.520, 4.037
+     - 0.497, 4.003
+     - 0.481, 3.859
      - cutoff_c0 to c7, met
    * - ac
      - cutoff against its nominal, over codes
-     - +0.2 to +3.3%
-     - -1.8 to -0.2%
-     - -4.1 to -3.0%
+     - +0.7 to +3.9%
+     - -1.0 to +0.1%
+     - -3.9 to -3.5%
      -
    * - ac
      - q, over codes
-     - 0.710 to 0.748
-     - 0.732 to 0.763
-     - 0.733 to 0.754
+     - 0.684 to 0.714
+     - 0.706 to 0.728
+     - 0.701 to 0.710
      - q, met
    * - ac
      - cutoff ratio error, worst code
-     - +2.54% (code 0)
-     - -1.51% (code 1)
-     - -1.15% (code 0)
+     - +2.98% (code 0)
+     - -1.07% (code 1)
+     - -0.34% (code 0)
      -
    * - startup
      - settle_us: supply ramp at codes 0 and 7, then nodes from vss and
        vdd at code 0, then at code 7
-     - 8.68, 8.37, 1.73, 2.71, 0.63, 0.68
-     - 8.78, 7.34, 1.67, 3.71, 0.62, 0.80
-     - 7.70, 7.31, 1.07, 8.15, 0.68, 1.32
+     - 8.67, 8.35, 1.72, 2.66, 0.75, 0.68
+     - 8.75, 7.33, 1.67, 3.66, 0.63, 0.81
+     - 7.49, 7.00, 1.07, 8.03, 0.72, 1.30
      - startup, met
 
 Every block works at the three crossings and every locked row that these
 benches hold is met. Two figures are worth a look. At ff_1p08V_85C the unit
 bench reads unit 0's gm at code 0 5.5% above its share at code 7, the
-same as V5 at ff_1p32V_85C, so that effect follows process and temperature
-and not the supply. The ac bench shows it as a +2.5% code-0 ratio error
-there. The kit's rppd and rhigh models warn that the followers' nulling
+same as at ff_1p32V_85C, so that effect follows process and temperature
+and not the supply (see below). The ac bench shows it as a +3.0% code-0
+ratio error there. The kit's rppd and rhigh models warn that the followers' nulling
 resistors and the input common-mode resistors exceed their vmax during the
 operating point's gmin stepping at ss_1p20V_85C_bcs and ff_1p32V_m40C_wcs,
 and during the start-up transients at all three crossings. The warnings are
@@ -468,3 +469,138 @@ at the mismatch corner, where the leak is 0.01%. The cutoff ratio row is
 judged at ss_1p08V_m40C and the array's own row there too. The table gives
 the code-0 cutoff times eight over the code-7 cutoff at every corner, from
 the ac bench of the full sign-off run on the extracted array.
+
+==============  ============  ====================  ==============
+Corner          unit_gm_rel   fc_c0 x 8 / fc_c7     Worst ratio
+                                                    error, code
+==============  ============  ====================  ==============
+tt_1p20V_27C    1.003         0.993                 -0.76%, 1
+ss_1p08V_m40C   1.000         0.998                 -0.25%, 0
+ff_1p32V_85C    1.055         1.026                 +2.58%, 0
+ss_1p08V_85C    1.011         1.007                 +0.71%, 0
+ff_1p32V_m40C   1.000         0.984                 -1.58%, 0
+==============  ============  ====================  ==============
+
+At the cold corners the off units are truly off, and what is left is the
+excess-phase residue, largest at ff and -40 C, where the node-2 lead was not
+set. unit_gm_rel is from the unit bench (``signoff sim signoff/torgm.toml
+unit --samples 0``) at each corner.
+
+Q and cutoff set again on the extracted array
+---------------------------------------------
+With the drawn array in every cell, Q rose to between 0.744 and 0.788 over
+the corners, because node 1 carries the bus wiring of five array ports on
+half of node 2's capacitance. We cut C1 first and then looked at Q across
+the codes. It still rose from code 0 to code 7 by 3 to 4% at every corner,
+and the code-0 cutoff ratio at ss_1p08V_m40C was -1.2%. Both come from the
+units' excess phase that the leads leave. A node-1 lead 1.5 times longer
+moved neither by more than 0.2%. The node-2 lead is the one that acts.
+At two and three times its old 62 Ohm the code-0 ratio error at
+ss_1p08V_m40C went to -0.70% and -0.22%, and Q's rise over the codes there
+fell from 2.9% to 1.0%. The lead is now about 170 Ohm (three times), and
+the node-1 lead keeps its RC product with C1.
+
+C2 and C1 were then cut together by 1.7% to centre the cutoff between the
+slow and hot corner and the fast and cold one, and C1 sets Q. The ac bench
+(``signoff sim signoff/torgm.toml ac`` at each corner, extracted array) then
+reads:
+
+==============  ============  ============  ===============
+Corner          fc_c0 (MHz)   fc_c7 (MHz)   Q over codes
+==============  ============  ============  ===============
+tt_1p20V_27C    0.488         3.936         0.703 to 0.718
+ss_1p08V_m40C   0.446         3.576         0.699 to 0.707
+ff_1p32V_85C    0.534         4.168         0.702 to 0.733
+ss_1p08V_85C    0.402         3.196         0.677 to 0.688
+ff_1p32V_m40C   0.578         4.694         0.717 to 0.738
+==============  ============  ============  ===============
+
+Q stays within 4.4% of 0.707 at every corner and code.
+
+Cutoff spread over the corners
+------------------------------
+Near Q = 0.707 the cutoff goes as the unit gm over C2. The unit bench
+(``signoff sim signoff/torgm.toml unit --samples 0``, extracted array) gives
+one unit's gm with all eight on, and the kit's cap_cmim corner moves the
+cap_cmim share of C2 (about nine tenths of it) by 10%. The supply enters
+through gm alone. The table compares the product of the two with the ac
+bench's code-7 cutoff, each against tt.
+
+==============  ==========  ============  ==========  ===================
+Corner          Unit gm     gm against    C2 factor   fc_c7 against tt
+                (uS)        tt                        (predicted, ac)
+==============  ==========  ============  ==========  ===================
+tt_1p20V_27C    14.93       1.000         1.000       1.000, 1.000
+ss_1p08V_m40C   14.81       0.992         0.917       0.910, 0.909
+ff_1p32V_85C    14.54       0.974         1.099       1.071, 1.059
+ss_1p08V_85C    13.66       0.915         0.917       0.839, 0.812
+ff_1p32V_m40C   15.95       1.069         1.099       1.174, 1.193
+==============  ==========  ============  ==========  ===================
+
+The rest of the spread follows Q, which is lowest at ss and 85 C, and the
+units' output conductance, which is highest there. The PTAT bias holds gm
+only in weak inversion, and the pair runs at gm/ID about 12, so gm falls by
+8% from -40 C to 85 C at the slow corner. Against the 25% window the
+extracted array keeps 4.9 points at ss_1p08V_85C (code 7 at -20.1%) and 7.6
+points at ff_1p32V_m40C (code 7 at +17.4%).
+
+Start-up runs stopped at a longer time step
+-------------------------------------------
+To shorten the startup bench we raised its maximum time step from 20 ns to
+100 ns. At tt the settling times stayed within 1 ns, but in the full
+sign-off run the supply ramp at code 7 stopped with "timestep too small" at
+ss_1p08V_m40C and ff_1p32V_m40C as vdd passed about 0.47 V, and also with a
+50 ns step. With 20 ns kept for the two ramps, a later full run stopped the
+release of the nodes held at vss at ss_1p08V_m40C, 0.24 us after the hold
+ends. Every run now keeps 20 ns, and the bench is shorter only by its
+24 us record.
+
+Bench times
+-----------
+The first cut's CI took 2290 s at three corners, and five corners at its
+bench costs would not have fitted in 30 minutes. Four changes cut the
+long benches without dropping a figure or loosening a tolerance:
+
+- A held clock is a DC source (``.if`` on the deck's ``clocked``
+  parameter in benches/torgm_env.spice). A PULSE source of zero amplitude
+  still put breakpoints at its edges every 125 ns, and they set the time
+  step of every quiet transient. hd3 fell from 3 to 4.5 minutes to under one.
+- The testmode deck co-simulates the controller, with the clock as a
+  digital source inside the co-simulation, so the analog circuit sees only
+  the enable changes and the input steps.
+- The function bench starts its 8 MHz tone at 7 us instead of 10 us and
+  ends at 13 us. The 200 kHz fit (2 to 7 us) still holds one whole period
+  after the code-3 poles have decayed.
+- The startup bench runs 24 us instead of 30 us. Its slowest run settles
+  by 11.2 us, counted from the start of the 10 us ramp.
+
+The mismatch sample was left as it is. Its time is nine operating points
+(one for the offset, then one before each of the eight AC sweeps), each
+about 375 Newton iterations of gmin stepping, and the AC points take
+0.1 s of the whole. ngspice starts every operating point afresh. In a
+hand-run sample KLU saved about 10%, fixed gmin steps took more iterations
+and source stepping did not finish, so none was taken.
+
+The times are the span of each run folder in the full sign-off run, with
+eight runs sharing eight cores, in minutes a run, with the drawn array
+extracted. The startup times are from its own run at the five corners
+(``signoff sim signoff/torgm.toml startup -j 5``, beside a two-core oppoint
+run) after its time step went back to 20 ns. The first cut's are from its
+clean-clone CI at three corners.
+
+=========  ==============  ==================
+Bench      First cut       This revision
+=========  ==============  ==================
+function   6 to 8          3.6 to 4.7
+startup    10 to 12        5.9 to 6.7
+hd3        3 to 4.5        0.7 to 0.9
+testmode   20 (no value)   1.0 to 1.1
+ac         1.5             0.8 to 1.0
+cmfb       1 to 2          0.6 to 0.8
+supply     3.7             1.7
+mismatch   1.7 to 2        0.9 to 1.4 a sample
+=========  ==============  ==================
+
+The figures moved by no more than their own spread: the passband gain at tt
+read -0.2673 dB before the function bench was shortened and -0.2671 dB
+after, and the startup bench's slowest run at tt 8.370 us against 8.340 us.

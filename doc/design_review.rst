@@ -3,14 +3,18 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 specification, the locked limits and the plan, and who reported only faults
-they could show with a worked case. The table keeps each finding, the fix
-carried into the first cut, and the run that covers it. Figures are from
-the schematic, in the runs named in the last column (``signoff run
-signoff/torgm.toml`` is the full sign-off run that CI makes; ``make review``
-runs the unit bench and, with ``signoff sim signoff/torgm.toml oppoint
---corner ss_1p08V_m40C,ss_1p08V_85C``, the oppoint bench at both slow
-corners). The review of the first cut added the rows V1 to V8, of which the
-table carries those that have been worked.
+they could show with a worked case. The first cut was then read in the same
+way, with its CI and some benches run under extra corners (rows V1 to V8),
+and the changed plan for the corners, the drawn array, the model and the
+logic went to one more reviewer who looked for faults between the parts
+(rows C1 to C5). The table keeps each finding, the fix and the run that
+covers it.
+
+Unless a row says otherwise, figures are from the full sign-off run
+``signoff run signoff/torgm.toml`` that CI makes, over the five corners,
+with the drawn array extracted in all four cells and every other block as
+its schematic. ``make review`` runs the unit bench and the oppoint bench at
+both slow corners, and ``make crossings`` the crossings outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -28,38 +32,41 @@ table carries those that have been worked.
      - High (cutoff_ratio)
      - Unit tail w = 3u, l = 8u (24 um2), every unit device its own
        instance, the input pair at l = 4u and the pass gates at l = 1u.
-     - Stretch row unit_gm_spread (unit bench, 40 samples at
-       ss_1p08V_m40C): sigma of unit 0's gm against its array's mean,
-       0.48% against the 0.6% budget. Row cutoff_ratio: worst of 40
-       samples 3.19% against 5% (mismatch bench).
+     - Row cutoff_ratio (mismatch bench, 40 samples at ss_1p08V_m40C):
+       worst 2.59% against 5%, sample 33. Stretch row unit_gm_spread (unit
+       bench, 40 samples there): sigma of unit 0's gm against its array's
+       mean 0.603% against the 0.6% budget, on the extracted array, where
+       each input device is two fingers of 0.75 um (0.48% on the
+       schematic in the first cut).
    * - R2
      - Excess phase of the units raises Q and the code-7 cutoff by 3 to 4%
        and spends the ratio window.
      - High (cutoff_ratio)
-     - rppd lead in series with each integrating cap_cmim. Set first from
-       the measured lag, then trimmed to 0.4 of that value on the ac bench
-       at ss, because the lead's real part also damps the node (see the
-       design notes).
-     - unit bench, phase of one unit at 4 MHz with all eight on: -1.42 deg
-       (tt), -1.33 deg (ss), -1.56 deg (ff). ac bench at every code and
-       corner; mismatch bench.
+     - rppd lead in series with each integrating cap_cmim. The node-2 lead
+       sets the residue and was set again on the extracted array (about
+       170 Ohm, see the design notes).
+     - unit bench (``signoff sim signoff/torgm.toml unit --samples 0``),
+       phase of one unit at 4 MHz with all eight on: -1.38 to -1.60 deg over
+       the five corners. Mismatch bench: systematic ratio error at
+       ss_1p08V_m40C -0.25% at code 0 (ac bench).
    * - R3
      - A follower at the specification's 55 deg and 12 MHz peaks by 0.5 dB
        at 4 MHz and lifts the code-7 cutoff by 6%.
      - High (cutoff_ratio, model_cutoff)
      - Follower designed for 60 to 70 deg and at least 20 MHz, 110 uA in its
        second stage.
-     - follower bench: gain at 4 MHz against DC -0.002 dB (tt), -0.020 dB
-       (ss), +0.011 dB (ff); phase margin 65.5, 68.7 and 62.1 deg; UGF 25.2,
-       22.7 and 27.7 MHz.
+     - follower bench, five corners: gain at 4 MHz against DC -0.027 to
+       +0.016 dB, phase margin 60.4 to 69.7 deg, UGF 21.9 to 29.0 MHz,
+       bandwidth 33.4 to 48.4 MHz.
    * - R4
      - The common-mode loop's crossover and second pole move with the code,
        a spread of 64 between codes 0 and 7.
      - Medium (cmfb_pm, startup)
      - cmfb output diode in eight slices switched by the enables; node 2's
        sense pairs six times node 1's.
-     - cmfb bench, both nodes at codes 0 and 7: phase margin 64.2 to 82.7
-       deg over the three corners, crossovers 2.1 to 4.1 MHz.
+     - cmfb bench, both nodes at codes 0 and 7: phase margin 62.8 to 98.5
+       deg over the five corners (least at ff_1p32V_m40C), crossovers 1.7
+       to 4.6 MHz.
    * - R5
      - cmfb sense pairs in triode at ss, -40 C with strong-inversion PMOS
        diodes on their drains.
@@ -68,7 +75,7 @@ table carries those that have been worked.
        mirror, so the sense drains sit near vdd - 0.5 V.
      - oppoint bench at ss_1p08V_m40C (make review), codes 0 and 7, input
        common mode at 0.65 and 0.75 V and +-100 mV differential: worst
-       saturation margin 59.9 mV, on node 2's sense device xcm2.xa1 at
+       saturation margin 59.8 mV, on node 2's sense device xcm2.xa1 at
        code 7 and 0.75 V, over every analog device that the netlist holds
        (row V3). The first runs found the reference's cascode in triode and
        the cmfb out of range; see the design notes.
@@ -78,41 +85,59 @@ table carries those that have been worked.
      - Medium (cmfb_pm, every row at ss)
      - Pass gates of L = 1 um, NMOS and PMOS together.
      - oppoint bench at ss_1p08V_m40C: every switched node with its gate
-       load, 126.1 MHz or more (a unit tail gate, 7.33 kOhm into 172 fF).
+       load, 118.6 MHz or more (a dummy-tail gate, 7.33 kOhm into 183 fF).
        The vcmfb and vbp gates of the loads, which sit in the common-mode
-       loop, are at 417 and 437 MHz (row V3).
+       loop, were at 417 and 437 MHz on the schematic array (row V3).
    * - R7
      - Node 2 at code 0 slews back from a rail at 33 mV/us, near the 20 us
        row at ss, -40 C.
      - Medium (startup)
      - Half of every unit load on the common-mode line.
-     - startup bench, every corner: after the 10 us supply ramp the output
-       common mode is within 20 mV by 12.9 us (ss, counted from the start
-       of the ramp); node 2 at code 0 back from vdd in 5.3 us at ss.
+     - startup bench, five corners: the output common mode is within 20 mV
+       of the input's by 11.2 us at the latest (ss_1p08V_m40C, supply
+       ramp at code 7, counted from the start of the 10 us ramp).
    * - R8
      - Node capacitances were assumed; device capacitance is smaller than
        planned, so C1/C2 and Q drift low with the cap corner.
      - Medium (q)
-     - cap_cmim sized by difference from the unit bench's measured array
-       capacitances, C1/C2 centred for the measured A0.
-     - unit bench at tt (make review): array input capacitance 410.9 fF a
-       side at code 0 and 417.4 fF at code 7, output 30.7 and 31.6 fF. The
-       cap_cmim were sized from a reading at half the input capacitance, so
-       C1/C2 is about 0.63, not 0.59 (see the design notes). ac bench: Q 0.728 to
-       0.768 over codes and corners.
+     - C1 and C2 sized again on the extracted array (row V4).
+     - unit bench, extracted array: input capacitance 445 to 489 fF a side
+       at code 0 over the five corners. ac bench: Q 0.677 to 0.738 over
+       codes and corners.
    * - R9
      - CI time left out the planted faults and the long testmode run.
      - Low (CI time)
-     - Faults aimed at short benches. No testmode run reaches its end (see
-       the design notes), so its minutes are a 20-minute limit, not a timed
-       run at ss.
-     - .ci/run prints CI's wall time: 2290 s on 8 cores, of which the
-       testmode bench takes its 20-minute limit at each corner.
+     - Faults aimed at short benches. The testmode bench co-simulates the
+       controller (row V1) and its limit of 2 minutes comes from a timed
+       run of 36 s at ss_1p08V_m40C.
+     - .ci/run prints CI's wall time (row V6).
    * - R10
      - vbn_cmfb had no port into the biquad.
      - High (first netlist)
      - vbn_cmfb is a biquad port.
      - Every whole-circuit deck; a floating bias would fail them.
+   * - V1
+     - With the controller's flops as transistors ngspice advanced the
+       whole circuit about 3 us in ten minutes, so the testmode run never
+       reached its 65 us and gave no figure.
+     - High (testmode)
+     - The testmode deck co-simulates the controller's gate-level netlist
+       in Icarus through d_cosim, with the clock as a digital source, the
+       pins through adc_bridges and the enables through dac_bridges into
+       kit buffer cells as transistors. Its top is generated from
+       circuit/torgm.spice with only the controller's card changed.
+     - Row testmode at five corners: every pair gain 0.958 to 0.971 (least
+       at ss_1p08V_85C), against 0.9 to 1.1. One run 36 s at ss_1p08V_m40C.
+   * - V2
+     - The cutoff's extremes lie at ss, 1.08 V, 85 C (-20%) and ff, 1.32 V,
+       -40 C (+18%), which the first three corners did not include.
+     - High (every cutoff row)
+     - Both are corners of the lock. The spread is budgeted from the unit
+       bench and the capacitor corner in the design notes, and C2 centres
+       the cutoff between the two on the extracted array.
+     - Rows cutoff_c0 to cutoff_c7: 0.402 and 3.196 MHz at codes 0 and 7 at
+       ss_1p08V_85C (code 7 at -20.1%, 4.9 points inside the 25% window),
+       0.578 and 4.694 MHz at ff_1p32V_m40C (+17.4%).
    * - V3
      - The oppoint bench named xbias.xrefc, which the bias rework removed,
        and left out the vbn leg (xtp, xtd) and every pass gate, so its
@@ -125,15 +150,99 @@ table carries those that have been worked.
        switches and are judged by on-resistance and pole. Other devices
        under 50 nA are off by design, and the rest are judged by PSP's
        vsat. Tests in tests/test_oppoint.py.
-     - Schematic, ``signoff sim signoff/torgm.toml oppoint --corner
-       ss_1p08V_m40C,ss_1p08V_85C`` (make review), 994 analog devices, 512
-       of them switches on 208 nodes. At ss_1p08V_m40C: sat_margin_mv 59.9
-       (xcm2.xa1), switch_pole_mhz 126.1, against 50 mV and 50 MHz. At
+     - Extracted array, ``signoff sim signoff/torgm.toml oppoint --corner
+       ss_1p08V_m40C,ss_1p08V_85C`` (make review): 1154 analog devices, 512
+       of them switches on 208 nodes. At ss_1p08V_m40C: sat_margin_mv 59.8
+       (xcm2.xa1 at code 7 and 0.75 V), switch_pole_mhz 118.6 (a dummy-tail
+       gate, 7.33 kOhm into 183 fF), against 50 mV and 50 MHz. At
        ss_1p08V_85C: sat_margin_mv -145.5 on the bias block's cascode
        xbias.xpnc (19 mV of Vds), then -35.6 on node 2's sense devices
-       xcm2.xa2 and xcm2.xb2 at 0.75 V input common mode. Its
-       switch_pole_mhz is 67.7 (a unit tail gate, 12.4 kOhm into 190 fF).
-       Open, see the design notes. For reference at tt_1p20V_27C
-       (``--corner tt_1p20V_27C``): 72.3 mV (xin.xu0.xmt at 0.65 V) and
-       161.7 MHz. At ff_1p32V_85C and ff_1p32V_m40C (``--corner
-       ff_1p32V_85C,ff_1p32V_m40C``): 61.2 and 97.6 mV, 163.1 and 314.2 MHz.
+       xcm2.xa2 and xcm2.xb2 at 0.75 V input common mode, and
+       switch_pole_mhz 63.9 (a unit tail gate, 12.4 kOhm into 201 fF).
+       Neither device at 85 C is mended; the mirror below the cascode keeps
+       99 mV and the node common modes stay within 12 mV (design notes).
+       On the schematic array at tt_1p20V_27C, ff_1p32V_85C and
+       ff_1p32V_m40C the margins were 72.3, 61.2 and 97.6 mV and the
+       poles 161.7, 163.1 and 314.2 MHz.
+   * - V4
+     - C1/C2 was sized from a capacitance read at half its value, so Q ran
+       up to 9.5% high.
+     - Medium (q)
+     - C1 and C2 sized again on the extracted array, and the node-2 lead
+       raised so that Q rises less across the codes (design notes).
+     - Row q: 0.677 (ss_1p08V_85C, code 0) to 0.738 (ff_1p32V_m40C, code
+       7), within 4.4% of 0.707 at every corner.
+   * - V5
+     - One unit's gm at code 0 sits 5.5% above its share at code 7 at ff,
+       85 C, cause unknown.
+     - Low (ratio away from ss)
+     - Explained, not mended: the tails of the seven off units leak 8.3 nA
+       each at zero Vgs at ff and 85 C, and the current flows through their
+       input pairs, which add 0.80 uS to unit 0's 14.56 uS. A stacked
+       switch under each tail would add a series device to every tail, and
+       the rows that judge the ratio sit at ss_1p08V_m40C, where the leak
+       is 0.01%.
+     - unit bench at five corners: unit_gm_rel 1.055 (ff_1p32V_85C), 1.011
+       (ss_1p08V_85C), 1.000 to 1.003 elsewhere. ac bench: code-0 cutoff
+       times eight over code 7's from 0.984 (ff_1p32V_m40C) to 1.026
+       (ff_1p32V_85C), table in the design notes.
+   * - V6
+     - The first cut's clean-clone CI took 2290 s, and five corners at its
+       bench costs would not fit in 30 minutes.
+     - Medium (landing)
+     - Co-simulated test mode (V1), a held clock as a DC source (V8),
+       shorter function and startup transients (design notes, bench
+       times).
+     - .ci/run on a clean clone: CI_WALL s on 8 cores, five corners, the
+       drawn array and both planted faults.
+   * - V7
+     - The follower's and common-mode loops' phase margins are thinnest at
+       ff, 1.32 V, -40 C.
+     - Low (follower_pm, cmfb_pm)
+     - None needed, as the corner is now locked and both rows hold there.
+     - follower_pm 60.4 deg and cmfb_pm 62.8 deg at ff_1p32V_m40C, the least
+       of the five corners.
+   * - V8
+     - A clock held low as a PULSE of zero amplitude still set breakpoints
+       at its edges and the time step of every quiet transient.
+     - Medium (CI time)
+     - benches/torgm_env.spice holds the clock with a DC source when the
+       deck's ``clocked`` is 0.
+     - hd3 bench 0.7 to 0.9 minutes a corner, against 3 to 4.5 before.
+   * - C1
+     - A ratio row for the array alone would fail at ff, 85 C on the V5
+       effect.
+     - High (gm_array)
+     - The lock judges gm_ratio at ss_1p08V_m40C, where the specification
+       names the cutoff ratio.
+     - ``signoff run signoff/gm_array.toml``: DRC clean, LVS match (212
+       devices), gm_ratio_err_pct 0.021% on the extracted array (0.018%
+       on the schematic).
+   * - C2
+     - Identical units read the same gain whichever unit is on, so the
+       gain alone can't show that the test sequence works.
+     - High (testmode)
+     - The testmode deck saves the sixteen enables at the biquad's pins,
+       and benches/post/testmode.py fails unless exactly pair_enable[k] and
+       loop_enable[0] are high at the middle of step k.
+     - Row testmode at five corners, and the post script's tests with a
+       stuck and a reversed sequence, which fail as they must. A run with
+       the output vector in the wrong bit order failed at step 1.
+   * - C3
+     - Five corners did not fit 30 minutes at the first cut's bench costs.
+     - Medium (landing)
+     - As V6, with the clock of the testmode deck as a digital source.
+     - As V6.
+   * - C4
+     - The model follows a faulted netlist, so model_cutoff can't catch a
+       unit tail drawn at half width.
+     - Medium (fault not caught)
+     - The fault will name cutoff_c7, and the model bench will print its
+       own code-7 cutoff.
+     - Open: the model and the fault are not built yet (signoff/pending).
+   * - C5
+     - Powering up with test_en high leaves the sequencer unknown.
+     - Medium (logic_reset)
+     - test_en must be low for at least two clock cycles after power-up.
+       The testmode deck starts that way (test_en rises at 0.3 us).
+     - Open: the reset test in Icarus is not built yet (signoff/pending).

@@ -95,6 +95,18 @@ def test_roles(folder):
     assert "analog devices 9, switches 4 on 2 nodes" in result.stdout
 
 
+def test_inverter_with_ends_swapped(folder):
+    # extracted netlists name a device's ends in either order
+    netlist = folder / "oppoint_netlist.txt"
+    text = netlist.read_text()
+    text = text.replace("nsg13_lv_nmos xdut.enb en 0 0", "nsg13_lv_nmos 0 en xdut.enb 0")
+    text = text.replace("nsg13_lv_pmos xdut.enb en vdd vdd", "nsg13_lv_pmos vdd en xdut.enb vdd")
+    netlist.write_text(text)
+    result = run(folder, "oppoint_a.txt", "oppoint_b.txt", options=OPTIONS + ("--report", "report.txt"))
+    assert figures(result)["switch_pole_mhz"] == pytest.approx(141.186, rel=1e-5)
+    assert "switch xdut.enb" in (folder / "report.txt").read_text()
+
+
 def test_switch_off_everywhere_is_idle(folder):
     dump = folder / "oppoint_a.txt"
     set_value(dump, "xen.xtn.nsg13_lv_nmos", "vgs", "0")

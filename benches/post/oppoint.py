@@ -146,14 +146,17 @@ def roles(devices, logic, supply, ground):
     digital = (logic_nets & analog_nets) - rails
 
     # enable inverters, an NMOS to ground and a PMOS to the supply on one digital gate
+    # An extracted netlist may name either end the source, so both are tried.
     grown = True
     while grown:
         pulls = {}
         for mos in analog.values():
-            if mos.gate in digital and mos.drain not in rails | digital:
-                rail = ground if mos.kind == "n" else supply
-                if mos.source == rail:
-                    pulls.setdefault((mos.drain, mos.gate), set()).add(mos.kind)
+            rail = ground if mos.kind == "n" else supply
+            if mos.gate not in digital or rail not in (mos.drain, mos.source):
+                continue
+            output = mos.source if mos.drain == rail else mos.drain
+            if output not in rails | digital:
+                pulls.setdefault((output, mos.gate), set()).add(mos.kind)
         outputs = {drain for (drain, _), kinds in pulls.items() if kinds == {"n", "p"}}
         grown = bool(outputs - digital)
         digital |= outputs

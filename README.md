@@ -29,30 +29,40 @@ capacitance through a switched dummy pair.
 
 ## Results
 
-Schematic figures from the full sign-off run `signoff run signoff/torgm.toml`
-(the run CI makes), over the three corners of the locked limits:
-tt (1.20 V, 27 C), ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs
-passives). The figures predate the drawn unit array, so all of them are from
-the schematic.
+Figures from the full sign-off run `signoff run signoff/torgm.toml` (the run
+CI makes) over the five corners of the locked limits: tt (1.20 V, 27 C), ss
+at 1.08 V with wcs passives at -40 C and at 85 C, and ff at 1.32 V with bcs
+passives at 85 C and at -40 C. Every whole-circuit row runs on the drawn
+unit array, extracted by `signoff` in all four cells, with the other blocks
+as their schematics ("extracted array" below). The follower rows run the
+follower's schematic alone.
 
-| Row | Limit | Worst figure | Corner of the worst | Status |
-|---|---|---|---|---|
-| Passband gain, code 3, 200 kHz (function_tt) | -0.5 to 0.5 dB | -0.27 dB | tt | met |
-| Rejection of 8 MHz against 200 kHz, code 3 (function) | at least 18 dB | 24.7 dB | ff | met |
-| Cutoff, code 0 | 0.375 to 0.625 MHz | 0.445 MHz (0.530 at ff) | ss | met, and within the 12% stretch |
-| Cutoff, code 7 | 3.0 to 5.0 MHz | 3.60 MHz (4.15 at ff) | ss | met, and within the 12% stretch |
-| Q, every code | 0.601 to 0.813 | 0.768 (least 0.728) | ff | met |
-| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 3.19% | ss, sample 16 | met |
-| Samples with offset within 15 mV | at least 95% | 100% (largest 12.5 mV) | ss | met |
-| HD3, 200 mVpp, 100 kHz, code 7 | at most -30 dBc | -44.8 dBc | ss | met, and within the -36 dBc stretch |
-| Follower phase margin | at least 55 deg | 62.1 deg | ff | met |
-| Follower bandwidth | at least 12 MHz | 35.0 MHz | ss | met |
-| Output noise, code 7, to 4 MHz (.noise estimate) | at most 300 uV | 108 uV | tt | met |
-| Supply current, code 7 | at most 500 uA | 431 uA | tt | met |
-| Test-mode pair gain | 0.9 to 1.1 | not measured | | open, see signoff/pending |
-| Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 64.2 deg | ss | met |
-| Start-up to output common mode within 20 mV | at most 20 us | 12.9 us | ss | met |
-| Model, logic bench and flow rows | | not built | | open, see signoff/pending |
+| Row | Limit | Worst figure | Corner of the worst | Netlist | Status |
+|---|---|---|---|---|---|
+| Passband gain, code 3, 200 kHz (function_tt) | -0.5 to 0.5 dB | -0.27 dB | tt | extracted array | met |
+| Rejection of 8 MHz against 200 kHz, code 3 (function) | at least 18 dB | 22.5 dB | ff, -40 C | extracted array | met |
+| Cutoff, code 0 | 0.375 to 0.625 MHz | 0.402 MHz (0.578 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
+| Cutoff, code 7 | 3.0 to 5.0 MHz | 3.196 MHz (4.694 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
+| Q, every code | 0.601 to 0.813 | 0.738 (least 0.677) | ff, -40 C | extracted array | met |
+| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.59% | ss, -40 C, sample 33 | extracted array | met |
+| Samples with offset within 15 mV | at least 95% | 100% (largest 12.6 mV) | ss, -40 C | extracted array | met |
+| HD3, 200 mVpp, 100 kHz, code 7 | at most -30 dBc | -45.2 dBc | ss, -40 C | extracted array | met, and within the -36 dBc stretch |
+| Follower phase margin | at least 55 deg | 60.4 deg | ff, -40 C | schematic | met |
+| Follower bandwidth | at least 12 MHz | 33.4 MHz | ss, 85 C | schematic | met |
+| Output noise, code 7, to 4 MHz (.noise estimate) | at most 300 uV | 107 uV | tt | extracted array | met |
+| Supply current, code 7 | at most 500 uA | 431 uA | tt | extracted array | met |
+| Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971) | ss, 85 C | extracted array | met |
+| Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 62.8 deg | ff, -40 C | extracted array | met |
+| Start-up to output common mode within 20 mV | at most 20 us | 11.2 us | ss, -40 C | extracted array | met |
+| Array transconductance ratio, gm_array alone (gm_ratio) | at most 5% | 0.021% | ss, -40 C | extracted array | met |
+| Model, logic bench and flow rows | | not built | | | open, see signoff/pending |
+
+The drawn array passes the kit's KLayout DRC with no error and matches its
+schematic in LVS (`signoff run signoff/gm_array.toml`). It measures 148 by
+26.6 um (3953 um2). `make array_png` draws doc/gm_array.png from the built
+GDS.
+
+![gm_array](doc/gm_array.png)
 
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI
 prints.
@@ -61,8 +71,9 @@ prints.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, which judges every figure against the locked limits. It also needs
-ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, GNU
-make and Python 3; the two commands below install the Python packages they use.
+ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, Magic and
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3; the two
+commands below install the Python packages they use.
 
     make filter    # the filter at the typical corner: cutoff and Q at each code
     make check     # builds everything, runs the project's tests and the sign-off
@@ -83,7 +94,7 @@ for sizing.
 | signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
 | review/ | the crossings' configuration, which CI does not run |
 | tests/ | pytest tests of the scripts, their cases, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the picture of the drawn array |
 
 The sign-off verdict is the last line that `signoff run` prints. Only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that every failing item is on the
