@@ -551,34 +551,31 @@ def test_testmode_refuses_swapped_enables(tmp_path):
     assert "loop units [1]" in result.stderr
 
 
-def test_testmode_refuses_second_enable(tmp_path):
-    record = sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1])
-    columns = signals.read_wrdata(record)
+def second_pair_enable(columns):
     columns["pe5"] = np.full(columns["time"].size, SUPPLY)
-    write_wrdata(record, columns)
-    result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
-    assert_failed(result)
-    assert "pair units [0, 5]" in result.stderr
 
 
-def test_testmode_refuses_enable_between_levels(tmp_path):
-    record = sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1])
-    columns = signals.read_wrdata(record)
+def loop_enable_between_levels(columns):
     columns["le3"] = np.full(columns["time"].size, SUPPLY / 2)
-    write_wrdata(record, columns)
-    result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
-    assert_failed(result)
-    assert "le3" in result.stderr
 
 
-def test_testmode_refuses_missing_enable(tmp_path):
+def missing_loop_enable(columns):
+    del columns["le7"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (second_pair_enable, "pair units [0, 5]"),
+    (loop_enable_between_levels, "le3"),
+    (missing_loop_enable, "no column le7"),
+])
+def test_testmode_refuses_bad_enable_column(tmp_path, edit, message):
     record = sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1])
     columns = signals.read_wrdata(record)
-    del columns["le7"]
+    edit(columns)
     write_wrdata(record, columns)
     result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
     assert_failed(result)
-    assert "no column le7" in result.stderr
+    assert message in result.stderr
 
 
 @pytest.mark.parametrize("case", list(CASE_SEQUENCES))
