@@ -163,7 +163,9 @@ ff_1p32V_m40C   0.96898       0.96900      1,358        44 s
 ==============  ============  ===========  ===========  ==========
 
 The run times are the wall time of the whole ``signoff sim`` call on one
-core, with ngspice's kit loading in it. The bench's limit is 2 minutes.
+core, with ngspice's kit loading in it. The bench's limit is 3 minutes,
+because a run took about a minute in the full sign-off run with eight runs
+sharing eight cores.
 Pair 0, the only step that starts without an enable change, reads up to
 5e-5 above the others. A run at tt with test mode starting 3.5 us later, so
 that pair 0 follows a full negative half step, read the same, so the

@@ -108,8 +108,8 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - CI time left out the planted faults and the long testmode run.
      - Low (CI time)
      - Faults aimed at short benches. The testmode bench co-simulates the
-       controller (row V1) and its limit of 2 minutes comes from a timed
-       run of 36 s at ss_1p08V_m40C.
+       controller (row V1). Its limit of 3 minutes comes from a timed run
+       of 36 s at ss_1p08V_m40C and about a minute in the loaded full run.
      - .ci/run prints CI's wall time (row V6).
    * - R10
      - vbn_cmfb had no port into the biquad.
