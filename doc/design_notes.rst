@@ -279,10 +279,10 @@ tt_1p20V_27C (``signoff sim signoff/torgm.toml ac``) reads a code-7 cutoff
 of 3.884 MHz against 3.952 MHz with the schematic array, and Q from 0.744 to
 0.770 against 0.728 to 0.753. Node 1 carries the wiring of five array ports
 on half of node 2's capacitance, so its share of the added capacitance is
-the larger one and Q rises. C1 and C2 are still those sized from the
-schematic, before this extraction. The same bench with the drawn array reads
-Q up to 0.788 at ff_1p32V_m40C (limit 0.813) and a code-0 cutoff of
-0.396 MHz at ss_1p08V_85C (limit 0.375 MHz).
+the larger one and Q rises. With the capacitors sized on the schematic,
+the same bench read Q up to 0.788 at ff_1p32V_m40C (limit 0.813) and a
+code-0 cutoff of 0.396 MHz at ss_1p08V_85C (limit 0.375 MHz), so C1 and C2
+were sized again on the extracted array (below).
 
 Headroom at the slow and hot corner
 -----------------------------------
