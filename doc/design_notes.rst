@@ -305,6 +305,17 @@ devices) or without the cascode is the likely fix. For the sense devices,
 wider diodes xdx and xdy would raise their drains. Either change wants the
 oppoint and cmfb benches at all five corners afterwards.
 
+Switches lost on the extracted array
+------------------------------------
+The first oppoint run on the extracted array read a switch pole of 0.024 MHz
+at ss_1p08V_m40C, with 36 MOhm on a dummy-tail gate. Magic names a
+device's two ends in either order, and the post script found an enable
+inverter only where its rail was the end named source, so the inverters of
+the drawn units were missed and the NMOS pass gates that they drive were
+judged as amplifiers. Only the PMOS half of each pass gate was left on the
+node. The script now takes either end, with a test whose inverters have
+their ends swapped, and the run counts 512 switches again.
+
 Crossings outside CI
 --------------------
 The locked corners pair slow transistors with high passives and fast with

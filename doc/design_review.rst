@@ -193,7 +193,7 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - Co-simulated test mode (V1), a held clock as a DC source (V8),
        shorter function and startup transients (design notes, bench
        times).
-     - .ci/run on a clean clone: CI_WALL s on 8 cores, five corners, the
+     - .ci/run on a clean clone: 1416 s on 8 cores, five corners, the
        drawn array and both planted faults.
    * - V7
      - The follower's and common-mode loops' phase margins are thinnest at
