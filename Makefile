@@ -51,7 +51,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # the filter at the typical corner, cutoff and Q at each code
-filter: deps logic
+filter: deps logic gds
 	$(SIGNOFF) sim signoff/torgm.toml ac --corner $(CORNER)
 
 # gm/ID tables of the kit's lv devices, for hand sizing
@@ -62,8 +62,8 @@ gmid:
 
 # design-review runs: unit figures at each corner, the unit-gm spread at ss,
 # and operating points at both slow corners
-review: logic
-	$(SIGNOFF) sim signoff/torgm.toml unit --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C --samples 0
+review: logic gds
+	$(SIGNOFF) sim signoff/torgm.toml unit --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C,ss_1p08V_85C,ff_1p32V_m40C --samples 0 -j $(JOBS)
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner ss_1p08V_m40C --samples 40
 	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C,ss_1p08V_85C -j $(JOBS) --out build/signoff/review_oppoint
 
@@ -73,6 +73,7 @@ review: logic
 CROSSINGS = ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs
 crossings: logic gds
 	$(SIGNOFF) validate review/crossings.toml
+	mkdir -p build/signoff
 	@status=0; $(SIGNOFF) sim review/crossings.toml unit cmfb follower ac startup \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings \
 	  > build/signoff/crossings.txt 2>&1 || status=1; \
