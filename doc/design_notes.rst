@@ -321,8 +321,9 @@ Crossings outside CI
 The locked corners pair slow transistors with high passives and fast with
 low. Before the corners are closed, each block's shortest bench runs once
 at three crossings that the specification's ranges allow. They are defined
-in ``review/crossings.toml``, which includes the locked limits, so
-``signoff sim`` judges the locked rows there too, and CI does not run it.
+in ``review/crossings.toml``, which includes signoff/torgm.toml and adds
+only the three corners, so the benches, cells and locked rows are those of
+the sign-off configuration, and CI does not run it.
 
 .. list-table::
    :header-rows: 1
