@@ -54,25 +54,10 @@ xble6 le6 le6_a vdd vss sg13g2_buf_1
 xble7 le7 le7_a vdd vss sg13g2_buf_1
 .ends torgm_ctrl_cosim
 
-* supply, PTAT bias with its source's 10 MOhm and the pin's 1 pF
-vdd vdd 0 {vdd}
-ib vdd ibias dc {ibias}
-rbias ibias 0 10meg
-cbias ibias 0 1p
-
-* clock pin held by a DC source; the clock itself runs inside the controller
-vclk clks 0 0
-rclk clks clk 100
-
-* code 0 from 1 kOhm
-vcode code_s 0 0
-rcode0 code_s code0 1k
-rcode1 code_s code1 1k
-rcode2 code_s code2 1k
-
-* sampling loads
-cloadp outp 0 5p
-cloadn outn 0 5p
+* supply, bias, code 0 and loads; the clock pin is held by a DC source, as
+* the clock itself runs inside the co-simulated controller
+.param clocked=0 code=0
+.include torgm_env.spice
 
 * test_en rises at 0.3 us, after two clock edges with it low. The
 * synchroniser passes it on the second edge after that (0.520 us), and unit
