@@ -1,0 +1,111 @@
+// Reset test of torgm_ctrl: no flop is given a value, test_en low for two
+// clocks is the only reset, and from then on no output bit may be X or Z.
+`timescale 1ns/10ps
+
+module torgm_ctrl_reset_tb;
+
+    localparam real PERIOD = 125.0;
+    localparam int REPORTED = 20;
+    localparam logic [11:0] CODES = {3'd7, 3'd5, 3'd3, 3'd0};
+
+    logic       clk = 1'b0;
+    logic       test_en;
+    logic [2:0] code;
+    logic [7:0] pair_enable, loop_enable;
+    logic       checking = 1'b0;
+    int         reset_clocks;
+    int         checks = 0;
+    int         unknown_bits = 0;
+
+    torgm_ctrl dut (
+        .clk(clk),
+        .test_en(test_en),
+        .code(code),
+        .pair_enable(pair_enable),
+        .loop_enable(loop_enable)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    task automatic check(input string point);
+        logic [15:0] outputs;
+        int unknown;
+        if (checking) begin
+            outputs = {pair_enable, loop_enable};
+            unknown = 0;
+            for (int bit_index = 0; bit_index < 16; bit_index++)
+                if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
+                    unknown++;
+            checks++;
+            unknown_bits += unknown;
+            if (unknown > 0 && unknown_bits - unknown < REPORTED)
+                $display("UNKNOWN at %0t ns (%s): test_en %b code %0d pair_enable %b loop_enable %b",
+                         $time, point, test_en, code, pair_enable, loop_enable);
+        end
+    endtask
+
+    // check points at both clock edges
+    always @(posedge clk) begin
+        #1;
+        check("rising edge");
+    end
+
+    always @(negedge clk)
+        check("falling edge");
+
+    task automatic at_offset(input real offset);
+        @(posedge clk);
+        #(offset);
+    endtask
+
+    task automatic clocks(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic set_test_en(input logic value);
+        test_en = value;
+        #1;
+        check("test_en change");
+    endtask
+
+    task automatic set_code(input logic [2:0] value);
+        code = value;
+        #1;
+        check("code change");
+    endtask
+
+    // +reset_clocks=0 leaves test_en high from power-up, which must show
+    // unknown outputs and so proves that the count sees them.
+    initial begin
+        if (!$value$plusargs("reset_clocks=%d", reset_clocks))
+            reset_clocks = 2;
+        code = 3'd0;
+        test_en = reset_clocks > 0 ? 1'b0 : 1'b1;
+        clocks(reset_clocks);
+        #20;
+        checking = 1'b1;
+        check("after reset");
+
+        // normal mode at several codes
+        for (int index = 0; index < 4; index++) begin
+            at_offset(30);
+            set_code(CODES[3 * index +: 3]);
+            clocks(4);
+        end
+
+        // test mode through the whole sequence and past the wrap
+        at_offset(40);
+        set_test_en(1'b1);
+        clocks(2 + 8 * 64 + 10);
+        at_offset(90);
+        set_code(3'd6);
+        clocks(2);
+        at_offset(40);
+        set_test_en(1'b0);
+        clocks(3);
+
+        $display("RESULT checks=%0d unknown_bits=%0d", checks, unknown_bits);
+        $finish;
+    end
+
+endmodule
