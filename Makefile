@@ -7,7 +7,7 @@ JOBS ?= 2
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all deps logic gds array_png filter gmid review crossings check test signoff pending clean
+.PHONY: all deps logic logic_bench gds array_png filter gmid review crossings check test signoff pending clean
 
 all: logic
 
@@ -34,6 +34,12 @@ build/torgm_ctrl_cosim.vvp: benches/torgm_ctrl_cosim.v build/torgm_ctrl.v
 build/torgm_testmode.spice: circuit/torgm.spice scripts/testmode_top.py
 	mkdir -p build
 	$(PYTHON) scripts/testmode_top.py circuit/torgm.spice -o $@
+
+# controller benches in Icarus and Verilator, on the RTL and on LOGIC_NETLIST
+LOGIC_NETLIST ?= build/torgm_ctrl.v
+
+logic_bench: $(LOGIC_NETLIST)
+	$(PYTHON) benches/logic/run.py --netlist $(LOGIC_NETLIST)
 
 # drawn unit array
 gds: build/gds/gm_array.gds
