@@ -107,12 +107,12 @@ def kit_models():
     return [folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"]
 
 
-def sources(run, netlist):
+def sources(run, netlist, rtl=RTL):
     bench = BENCH / ("torgm_ctrl_tb.sv" if run.bench == "bench" else "torgm_ctrl_reset_tb.sv")
     files = [bench]
     if run.bench == "bench":
         files.append(BENCH / "torgm_ctrl_model.sv")
-    files += [netlist, *kit_models()] if run.gates else [RTL]
+    files += [netlist, *kit_models()] if run.gates else [rtl]
     for path in files:
         if not path.is_file():
             raise BenchError(f"{run.name}: {path} is missing")
@@ -133,11 +133,11 @@ def execute(command, log, seconds, what):
         raise BenchError(f"{what} exited with {result.returncode}, log in {log}:\n{tail}")
 
 
-def simulate(run, folder, netlist=NETLIST, reset_clocks=None):
+def simulate(run, folder, netlist=NETLIST, reset_clocks=None, rtl=RTL):
     """Build and run one bench; returns (checks, count)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    files = sources(run, Path(netlist))
+    files = sources(run, Path(netlist), Path(rtl))
     build_log = folder / f"{run.name}.build.log"
     log = folder / f"{run.name}.log"
     plusargs = [] if reset_clocks is None else [f"+reset_clocks={reset_clocks}"]
@@ -173,6 +173,8 @@ def main(arguments=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic_bench")
     results = {}
     try:
+        for run in RUNS:
+            sources(run, Path(options.netlist))
         for run in RUNS:
             start = time.monotonic()
             checks, count = simulate(run, folder, options.netlist)
