@@ -21,7 +21,7 @@ RUN_SECONDS = 60
 RESULT = re.compile(r"RESULT checks=(\d+) (mismatches|unknown_bits)=(\d+)")
 REPORT = re.compile(r"(MISMATCH|UNKNOWN) at ")
 
-# lines that Icarus and Verilator print around the bench's own at $finish
+# what Icarus and Verilator print themselves at $finish
 SIMULATOR_LINE = re.compile(r"\S+:\d+: \$finish called at \d+|- \S")
 
 
