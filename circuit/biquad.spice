@@ -22,25 +22,30 @@ xcm2 outp outn vref cmfb2 vbn_cmfb loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 
 xrcp inp vref vss rhigh w=0.5u l=90u
 xrcn inn vref vss rhigh w=0.5u l=90u
 
-* integrating capacitors with their lead resistors
+* integrating capacitors with their leads and wiring, one of each a side
+xnode1p n1p vss node1_cap
+xnode1n n1n vss node1_cap
+xnode2p outp vss node2_cap
+xnode2n outn vss node2_cap
+.ends biquad
+
 * Sized on the extracted array: C2 sets the cutoff, which spans -20% (ss,
 * 1.08 V, 85 C) to +17% (ff, 1.32 V, -40 C) of nominal, and C1 centres Q on
 * 0.707 over the five corners (0.68 to 0.74 on the ac bench).
 * The rppd leads (about 140 and 170 Ohm) cancel the units' excess phase.
 * The node-2 lead moves the code-7 cutoff and Q most, and was set on the ac
 * bench at ss, -40 C for the cutoff ratio; the node-1 lead keeps its RC with C1.
-xc1p n1p c1p cap_cmim w=41.8u l=41.8u
-xc1n n1n c1n cap_cmim w=41.8u l=41.8u
-xr1p c1p vss vss rppd w=4u l=1.88u
-xr1n c1n vss vss rppd w=4u l=1.88u
-xc2p outp c2p cap_cmim w=62.4u l=62.4u
-xc2n outn c2n cap_cmim w=62.4u l=62.4u
-xr2p c2p vss vss rppd w=8u l=5u
-xr2n c2n vss vss rppd w=8u l=5u
 
-* estimated wiring of the two nodes across four arrays
-xw1p n1p vss cparasitic c=40f
-xw1n n1n vss cparasitic c=40f
-xw2p outp vss cparasitic c=30f
-xw2n outn vss cparasitic c=30f
-.ends biquad
+* node 1: C1, its lead and the estimated wiring across four arrays
+.subckt node1_cap node vss
+xc node lead cap_cmim w=41.8u l=41.8u
+xr lead vss vss rppd w=4u l=1.88u
+xw node vss cparasitic c=40f
+.ends node1_cap
+
+* node 2: C2, its lead and the estimated wiring
+.subckt node2_cap node vss
+xc node lead cap_cmim w=62.4u l=62.4u
+xr lead vss vss rppd w=8u l=5u
+xw node vss cparasitic c=30f
+.ends node2_cap
