@@ -7,7 +7,7 @@ JOBS ?= 2
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all deps logic logic_bench gds array_png filter gmid review crossings check test signoff pending clean
+.PHONY: all deps logic logic_bench model_sweep gds array_png filter gmid review crossings check test signoff pending clean
 
 all: logic
 
@@ -84,6 +84,16 @@ crossings: logic gds
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings \
 	  > build/signoff/crossings.txt 2>&1 || status=1; \
 	cat build/signoff/crossings.txt; exit $$status
+
+# the model alone over process, supply and temperature, 27 points; the
+# table goes to doc/model_sweep_table.rst
+review/model_sweep.toml: scripts/model_sweep.py
+	$(PYTHON) scripts/model_sweep.py corners $@
+
+model_sweep: logic gds review/model_sweep.toml
+	$(SIGNOFF) sim review/model_sweep.toml model_sweep --corner $$($(PYTHON) scripts/model_sweep.py list) \
+	  -j $(JOBS) --out build/signoff/model_sweep
+	$(PYTHON) scripts/model_sweep.py table build/signoff/model_sweep doc/model_sweep_table.rst
 
 # everything CI runs: build, the project's own tests, then sign-off
 check: deps logic test signoff pending

@@ -82,15 +82,37 @@ def compare(model, responses):
     return max(errors), errors
 
 
-def main():
+def print_noise(model, array_noise, follower, follower_noise, temp):
+    """Integrated output noise at code 7 on the noise runs' grid."""
+    noise_freq, array_density = array_noise[7]
+    hf = on_grid(noise_freq, follower[0], follower[1])
+    fol = on_grid(noise_freq, follower_noise[0], follower_noise[1]).real
+    density = model[7][2].output_noise(noise_freq, hf, array_density, fol, temp)
+    print(f"vn_uv = {integrated(noise_freq, density, *NOISE_BAND) * 1e6:.3f}")
+
+
+def main(argv):
+    """With --model-only, the block runs and the model alone, for long sweeps."""
     work = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     configured = os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
-    schematic = schematic_netlist(configured, work / "schematic_cells.spice")
 
     nodes = nodes_from_node_run(run_deck("nodes", work / "nodes", header, configured))
     node1, node2, follower, follower_noise = nodes
+
+    if "--model-only" in argv:
+        cells, array_noise = cells_from_array_run(
+            run_deck("array", work / "configured" / "array", header, configured))
+        freq = np.logspace(4, np.log10(40e6), 351)
+        model = model_at_codes(cells, node1, node2, follower, freq)
+        for c in CODES:
+            print(f"fc_c{c} = {model[c][0] / 1e6:.5f}")
+            print(f"q_c{c} = {model[c][1]:.4f}")
+        print_noise(model, array_noise, follower, follower_noise, temp)
+        return 0
+
+    schematic = schematic_netlist(configured, work / "schematic_cells.spice")
     figures = {}
     for variant, netlist in (("configured", configured), ("schematic", schematic)):
         cells, array_noise = cells_from_array_run(
@@ -110,19 +132,13 @@ def main():
     print(f"gu_us_c7 = {cells[7].gu * 1e6:.4f}")
     for c in CODES:
         print(f"cutoff_err_pct_c{c} = {errors[c]:.4f}")
-
-    # output noise at code 7 on the noise grid
-    noise_freq, array_density = array_noise[7]
-    hf = on_grid(noise_freq, follower[0], follower[1])
-    fol = on_grid(noise_freq, follower_noise[0], follower_noise[1]).real
-    density = model[7][2].output_noise(noise_freq, hf, array_density, fol, temp)
-    print(f"vn_uv = {integrated(noise_freq, density, *NOISE_BAND) * 1e6:.3f}")
+    print_noise(model, array_noise, follower, follower_noise, temp)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RunError, KeyError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

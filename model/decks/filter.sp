@@ -37,7 +37,7 @@ foreach c 0 1 2 3 4 5 6 7
       alter vcode$b dc = 0
     end
   end
-  ac dec 50 10e3 40e6
+  ac dec 40 10e3 12e6
   let h = v(outp) - v(outn)
   let h2 = v(xdut.n2p) - v(xdut.n2n)
   set file = "filter_c$c"
