@@ -618,3 +618,48 @@ mismatch   1.7 to 2        0.9 to 1.4 a sample
 The figures moved by no more than their own spread: the passband gain at tt
 read -0.2673 dB before the function bench was shortened and -0.2671 dB
 after, and the startup bench's slowest run at tt 8.370 us against 8.340 us.
+
+Model from block runs
+---------------------
+The model (``model/``) writes the biquad's two nodal equations for one side
+of the differential half circuit. At a code every cell has the same n units
+on, each of transconductance gu behind one parasitic pole, with the array's
+output conductance and capacitance (on and off units) and its input
+capacitance on the nodes it touches. Each node adds a capacitor with a
+series lead, fitted at 4 MHz to the measured admittance of the integrating
+capacitor, its wiring estimate and the common-mode sense (and, on node 2,
+the followers' input). The output is node 2 times the followers' measured
+closed-loop response. The model bench (``python3 -m model.bench``) makes
+three block runs at the corner (array at every code, the two nodes with the
+followers, and the whole circuit's AC at every code) on the configured
+netlist, then repeats the array and the whole circuit with gm_array's
+schematic.
+
+In the model bench at the five corners (``signoff sim signoff/torgm.toml
+model``, extracted array) the model's cutoff was within 0.46% of the
+transistors at tt, 0.55% at ss, -40 C, 0.50% at ss, 85 C, 0.34% at ff,
+-40 C and 1.59% at ff, 85 C, and within 1.50% of the schematic. The ff,
+85 C figure is the largest because the array run holds the load gates at
+vbp, while in the filter the common-mode loops correct the off units'
+leakage there (V5). The model's output noise at code 7 and tt, 107.6 uV,
+agrees with the noise bench's .noise figure of 107 uV.
+
+Three faults of the first model run:
+
+- ngspice numbers plots across analysis types, so after four AC analyses
+  the noise spectrum was in ``noise2``, not ``noise1``. The array run now
+  takes its noise first after clearing the last code's plots.
+- ngspice's ``dec`` sweeps from 100 Hz and from 10 kHz share no points, so
+  the follower's response did not line up with the filter's frequencies. It
+  is interpolated in log frequency.
+- ``echo`` prints six digits whatever ``numdgt`` says. That is enough for
+  the model (gu to 1e-6), so the figures stay in the log.
+
+The planted fault tail_half_width (a unit tail at half width in the layout
+and the schematic) was expected to leave the model's agreement alone. On a
+patched copy at tt the model's own code-7 cutoff fell from 3.95 to 2.43 MHz
+(gu from 14.9 to 9.2 uS), while the whole circuit read 1.84 MHz: the
+halved tails can no longer carry the loads' current, and the common-mode
+loops run out of range, which the array run with its load gates held at
+vbp does not see. The fault entry names cutoff_c7, which catches it at
+every corner.

@@ -237,12 +237,27 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - The model follows a faulted netlist, so model_cutoff can't catch a
        unit tail drawn at half width.
      - Medium (fault not caught)
-     - The fault will name cutoff_c7, and the model bench will print its
-       own code-7 cutoff.
-     - Open: the model and the fault are not built yet (signoff/pending).
+     - The fault tail_half_width names cutoff_c7, and the model bench
+       prints its own code-7 cutoff (model.fc_c7), which moves with it.
+     - Fault tail_half_width in ``signoff run signoff/torgm.toml`` (its
+       cutoff_c7 row at the five corners). On a patched copy at
+       tt_1p20V_27C, ``signoff sim`` of the ac bench read fc_c7 = 1.84 MHz
+       against the 3.0 MHz floor (3.95 MHz without the fault), and the
+       model bench printed model.fc_c7 = 2.43 MHz (3.95 MHz without it)
+       with gu at code 7 down from 14.9 to 9.2 uS. The premise held only
+       in part: the model also missed model_cutoff there (32% at code 7,
+       9% below), because its array run holds the load gates at vbp, while
+       in the filter the common-mode loops run out of range against the
+       halved tail current.
    * - C5
      - Powering up with test_en high leaves the sequencer unknown.
      - Medium (logic_reset)
-     - test_en must be low for at least two clock cycles after power-up.
-       The testmode deck starts that way (test_en rises at 0.3 us).
-     - Open: the reset test in Icarus is not built yet (signoff/pending).
+     - test_en must be low for at least two clock cycles after power-up,
+       which the datasheet states. The testmode deck starts that way
+       (test_en rises at 0.3 us).
+     - Row logic_reset (benches/logic/run.py): the reset test in Icarus,
+       on the RTL and on the routed gate-level netlist, starts with every
+       flop unknown and counts no unknown output bit from the end of the
+       two low cycles through test entry and the whole sequence. Started
+       without the low cycles it counts 8800 unknown bits on the RTL, a
+       case in tests/test_logic_bench.py.
