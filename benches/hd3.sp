@@ -1,11 +1,13 @@
 hd3 bench: third harmonic at code 7 for 200 mVpp differential at 100 kHz
 .param clocked=0 code=7
+* differential input, peak to peak (make hd3_sweep sweeps it)
+.param vpp=0.2
 .include ../circuit/biquad.spice
 .include ../circuit/torgm.spice
 .include torgm_env.spice
 
-vsp sp 0 dc 0.7 sin(0.7 50m 100k 0)
-vsn sn 0 dc 0.7 sin(0.7 -50m 100k 0)
+vsp sp 0 dc 0.7 sin(0.7 {vpp/4} 100k 0)
+vsn sn 0 dc 0.7 sin(0.7 {-vpp/4} 100k 0)
 rsp sp inp 1k
 rsn sn inn 1k
 
