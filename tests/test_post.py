@@ -510,12 +510,19 @@ def test_startup_refuses_unsettled_record(tmp_path):
 
 # testmode.py
 
+def pair_figures(gains, tolerance):
+    """pair_gain for each step in order, then pair_gain_k0 onwards with the same gains."""
+    return ([("pair_gain", pytest.approx(gain, abs=tolerance)) for gain in gains]
+            + [(f"pair_gain_k{pair}", pytest.approx(gain, abs=tolerance))
+               for pair, gain in enumerate(gains)])
+
+
 @pytest.mark.parametrize("gains", [[0.9, 1.1, 1.0, 0.95], [1.1, 0.9]])
 def test_testmode_pair_gains(tmp_path, gains):
     sequencer_record(tmp_path / "testmode.txt", gains)
     result = figures(run("testmode", *sequencer_arguments("testmode.txt", len(gains)),
                          folder=tmp_path))
-    assert result == [("pair_gain", pytest.approx(gain, abs=1e-3)) for gain in gains]
+    assert result == pair_figures(gains, 1e-3)
 
 
 def test_testmode_refuses_half_step_shift(tmp_path):
@@ -587,7 +594,9 @@ def test_testmode_case_files_match_their_generator(case):
 def test_testmode_good_case(tmp_path):
     result = figures(run("testmode", *sequencer_arguments("testmode_good.txt", UNITS),
                          folder=CASES))
-    assert result == [("pair_gain", pytest.approx(gain, abs=1e-6)) for gain in CASE_GAINS]
+    assert result == pair_figures(CASE_GAINS, 1e-6)
+    assert dict(result[UNITS:])["pair_gain_k6"] == pytest.approx(0.96, abs=1e-6)
+    assert dict(result[UNITS:])["pair_gain_k7"] == pytest.approx(1.02, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, message", [

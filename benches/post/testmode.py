@@ -55,7 +55,7 @@ def measure(arguments):
     check_sequence(time, supply, enables[:UNITS], enables[UNITS:], arguments)
 
     # each step holds the positive input in its first half, the negative in its second
-    figures = []
+    gains = []
     for pair in range(arguments.steps):
         middle = arguments.start + (pair + 0.5) * step
         end = arguments.start + (pair + 1) * step
@@ -66,8 +66,11 @@ def measure(arguments):
                 f"pair {pair}: input difference of {swing * 1e3:.3g} mV is under 1 mV")
         response = (signals.average(time, output, middle - spread, middle)
                     - signals.average(time, output, end - spread, end))
-        figures.append(("pair_gain", response / swing))
-    return figures
+        gains.append(response / swing)
+
+    # every gain under the row's own name, then again under its unit's name
+    return ([("pair_gain", gain) for gain in gains]
+            + [(f"pair_gain_k{pair}", gain) for pair, gain in enumerate(gains)])
 
 
 def main():
