@@ -79,6 +79,62 @@ crossings: logic gds
 	  > build/signoff/crossings.txt 2>&1 || status=1; \
 	cat build/signoff/crossings.txt; exit $$status
 
+# Long sweeps for the datasheet, outside CI. Each keeps signoff's output and
+# its command in doc/sweeps/NAME.txt and writes doc/sweeps/NAME.rst from the
+# run's folder; NAME_plot draws doc/sweeps/NAME.png from the same folder and
+# needs make plotdeps first.
+.PHONY: plotdeps sweeps sweep_plots hd3_sweep hd3_plot testmode_sweep testmode_plot \
+	ac_sweep ac_plot noise_sweep noise_plot
+
+HD3_VPP = 0.05,0.1,0.15,0.2,0.25,0.3,0.35,0.4
+FIVE_CORNERS = tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C,ss_1p08V_85C,ff_1p32V_m40C
+SWEEP_SIM = scripts/record.sh doc/sweeps/$@.txt $(SIGNOFF) sim signoff/torgm.toml
+HD3_RUN = hd3 build/signoff/hd3_sweep --corner tt_1p20V_27C --amplitudes $(HD3_VPP)
+TESTMODE_RUN = testmode build/signoff/testmode_sweep --corner ss_1p08V_m40C --samples 40
+AC_RUN = ac build/signoff/ac_sweep --corners $(FIVE_CORNERS)
+NOISE_RUN = noise build/signoff/noise_sweep --corner tt_1p20V_27C
+
+plotdeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+sweeps: hd3_sweep testmode_sweep ac_sweep noise_sweep
+
+sweep_plots: hd3_plot testmode_plot ac_plot noise_plot
+
+# The table is written even when signoff reports a failed run, so that a miss
+# stands in the table as well as in the record; the target still fails.
+hd3_sweep: logic gds
+	@status=0; $(SWEEP_SIM) hd3 --corner tt_1p20V_27C --at vpp=$(HD3_VPP) -j $(JOBS) \
+	  --out build/signoff/hd3_sweep || status=1; \
+	$(PYTHON) scripts/sweeps.py $(HD3_RUN) --table doc/sweeps/hd3.rst || status=1; exit $$status
+
+testmode_sweep: logic gds
+	@status=0; $(SWEEP_SIM) testmode --corner ss_1p08V_m40C --samples 40 -j $(JOBS) \
+	  --out build/signoff/testmode_sweep || status=1; \
+	$(PYTHON) scripts/sweeps.py $(TESTMODE_RUN) --table doc/sweeps/testmode.rst \
+	  --csv doc/sweeps/testmode_gains.csv || status=1; exit $$status
+
+ac_sweep: logic gds
+	@status=0; $(SWEEP_SIM) ac --corner $(FIVE_CORNERS) -j $(JOBS) \
+	  --out build/signoff/ac_sweep || status=1; \
+	$(PYTHON) scripts/sweeps.py $(AC_RUN) --table doc/sweeps/ac.rst || status=1; exit $$status
+
+noise_sweep: logic gds
+	@status=0; $(SWEEP_SIM) noise --corner tt_1p20V_27C --out build/signoff/noise_sweep || status=1; \
+	$(PYTHON) scripts/sweeps.py $(NOISE_RUN) --table doc/sweeps/noise.rst || status=1; exit $$status
+
+hd3_plot:
+	$(PYTHON) scripts/sweeps.py $(HD3_RUN) --plot doc/sweeps/hd3.png
+
+testmode_plot:
+	$(PYTHON) scripts/sweeps.py $(TESTMODE_RUN) --plot doc/sweeps/testmode.png
+
+ac_plot:
+	$(PYTHON) scripts/sweeps.py $(AC_RUN) --plot doc/sweeps/ac.png
+
+noise_plot:
+	$(PYTHON) scripts/sweeps.py $(NOISE_RUN) --plot doc/sweeps/noise.png
+
 # everything CI runs: build, the project's own tests, then sign-off
 check: deps logic test signoff pending
 
