@@ -336,7 +336,7 @@ def testmode_plot(nominal, gains, corner, bounds, path):
     axes.set_ylabel("DC gain")
     axes.set_title(f"Test-mode pair gains, {gains.shape[0]} samples, {corner}")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="upper center", fontsize=8, ncol=2)
     save(figure, path)
 
 
