@@ -53,6 +53,11 @@ foreach c 0 1 2 3 4 5 6 7
   echo "fc_c$c = $&fcm"
   echo "q = $&q"
   echo "gain_db_c$c = $&h0"
+  * differential response of the code, for the plots of make ac_sweep
+  let phase_deg = 180 / pi * cph(v(outp) - v(outn))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ac_c{$c}.txt hdb phase_deg
 end
 .endc
 .end
