@@ -234,7 +234,7 @@ def testmode_table(nominal, gains, corner, bounds):
     return text
 
 
-def ac_table(results, cutoff_rows, q_row):
+def ac_table(results, cutoff_rows, q_row, stretch_rows):
     corners = list(results)
     header = ["Code", "Limit (MHz)", *corners]
     rows = []
@@ -269,6 +269,18 @@ def ac_table(results, cutoff_rows, q_row):
         text += "Outside the specification's limits: " + ", ".join(misses) + ".\n"
     else:
         text += "Every cutoff and Q is within its row's limits.\n"
+
+    stretch_misses = []
+    for corner in corners:
+        codes = [str(code) for code in range(CODES)
+                 if not within(results[corner][0][code], stretch_rows[code])]
+        if codes:
+            stretch_misses.append(f"codes {', '.join(codes)} at {corner}")
+    if stretch_misses:
+        text += ("Outside the cutoff's 12% stretch rows (cutoff_c0_12pct to cutoff_c7_12pct): "
+                 + "; ".join(stretch_misses) + ".\n")
+    else:
+        text += "Every cutoff is within its 12% stretch row.\n"
     return text
 
 
@@ -300,9 +312,9 @@ def pyplot():
     return plt
 
 
-def save(figure, path):
+def save(figure, path, dpi=100):
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=dpi)
 
 
 def hd3_plot(results, corner, row, path):
@@ -342,7 +354,7 @@ def testmode_plot(nominal, gains, corner, bounds, path):
 
 def ac_plot(results, path):
     plt = pyplot()
-    figure, grid = plt.subplots(2, 3, figsize=(9, 5.5), sharex=True, sharey=True)
+    figure, grid = plt.subplots(2, 3, figsize=(8, 5), sharex=True, sharey=True)
     panels = grid.flatten()
     colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, CODES))
     for axes, (corner, (_, _, curves)) in zip(panels, results.items()):
@@ -351,7 +363,9 @@ def ac_plot(results, path):
         axes.set_title(corner, fontsize=9)
         axes.set_ylim(-40, 5)
         axes.grid(True, alpha=0.3)
-    for axes in grid[1]:
+    # the panel above the legend keeps its own frequency labels
+    grid[0, 2].xaxis.set_tick_params(labelbottom=True)
+    for axes in (*grid[1, :2], grid[0, 2]):
         axes.set_xlabel("frequency (Hz)")
     for axes in grid[:, 0]:
         axes.set_ylabel("|H| (dB)")
@@ -359,7 +373,7 @@ def ac_plot(results, path):
     for axes in panels[len(results):]:
         axes.axis("off")
     panels[-1].legend(handles, labels, loc="center", fontsize=8)
-    save(figure, path)
+    save(figure, path, dpi=90)
 
 
 def noise_plot(frequency, density, total, corner, path):
@@ -408,7 +422,9 @@ def run_testmode(arguments, command):
 def run_ac(arguments, command):
     results = {corner: ac_results(arguments.run, corner) for corner in arguments.corners.split(",")}
     cutoff_rows = [limits(f"cutoff_c{code}") for code in range(CODES)]
-    write(arguments.table, generated(command) + ac_table(results, cutoff_rows, limits("q")))
+    stretch_rows = [limits(f"cutoff_c{code}_12pct") for code in range(CODES)]
+    table = ac_table(results, cutoff_rows, limits("q"), stretch_rows)
+    write(arguments.table, generated(command) + table)
     if arguments.plot:
         ac_plot(results, arguments.plot)
 

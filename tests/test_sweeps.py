@@ -220,11 +220,14 @@ def test_ac_table_lists_misses_and_spans(tmp_path):
     results = {corner: sweeps.ac_results(tmp_path, corner)
                for corner in ("tt_1p20V_27C", "ss_1p08V_85C")}
     rows = [sweeps.limits(f"cutoff_c{code}") for code in range(8)]
-    table = sweeps.ac_table(results, rows, (0.601, 0.813))
+    stretch = [sweeps.limits(f"cutoff_c{code}_12pct") for code in range(8)]
+    table = sweeps.ac_table(results, rows, (0.601, 0.813), stretch)
     assert "tt_1p20V_27C 0.497 to 3.960 MHz" in table
     assert "ss_1p08V_85C 0.348 to 2.772 MHz" in table
     assert "fc_c0 at ss_1p08V_85C" in table
     assert "fc_c0 at tt_1p20V_27C" not in table
+    assert "codes 0, 1, 2, 3, 4, 5, 6, 7 at ss_1p08V_85C." in table
+    assert "at tt_1p20V_27C." not in table
 
 
 def test_ac_missing_curve_fails(tmp_path):
