@@ -22,6 +22,11 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 .option noopiter
 .control
 noise v(outp, outn) vsp dec 20 100 4e6
+* output spectrum in V/sqrt(Hz), for the plot of make noise_sweep
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let vn = sqrt(onoise_total^2) * 1e6
 echo "vn_uv = $&vn"
