@@ -284,16 +284,24 @@ def ac_table(results, cutoff_rows, q_row, stretch_rows):
     return text
 
 
+def hertz(frequency):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:.3g} {unit}"
+    return f"{frequency:.3g} Hz"
+
+
 def noise_table(frequency, density, total, corner, row):
     header = ["Frequency", "Density (nV/sqrt(Hz))"]
     rows = []
-    for spot in (1e3, 10e3, 100e3, 1e6, 4e6):
+    # ngspice's last point of a decade sweep may fall short of the stop frequency
+    for spot in (100.0, 1e3, 10e3, 100e3, 1e6, frequency[-1]):
         if not frequency[0] <= spot <= frequency[-1]:
             raise SweepError(f"the noise record does not reach {spot:g} Hz")
         value = math.exp(np.interp(math.log(spot), np.log(frequency), np.log(density)))
-        rows.append((f"{spot:g} Hz", f"{value * 1e9:.1f}"))
+        rows.append((hertz(spot), f"{value * 1e9:.1f}"))
     text = rst_table(header, rows)
-    text += (f"\nIntegrated from {frequency[0]:g} Hz to {frequency[-1]:g} Hz at {corner}: "
+    text += (f"\nIntegrated from {hertz(frequency[0])} to {hertz(frequency[-1])} at {corner}: "
              f"vn_uv = {total:.1f} uV as the bench prints it (row noise, {bounds_text(row)} uV), "
              f"{integrated_uv(frequency, density):.1f} uV from the written spectrum "
              f"taken as linear between its points.\n")

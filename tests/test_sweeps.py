@@ -267,16 +267,23 @@ def test_integrated_noise_known_answer():
 
 def test_noise_results_and_table(tmp_path):
     path = folder(tmp_path, "noise", "tt_1p20V_27C")
-    frequency = np.logspace(2, np.log10(4e6), 93)
-    density = 50e-9 * np.ones_like(frequency)
+    frequency = np.logspace(2, 6.6, 93)
+    density = 50e-9 * np.sqrt(1e4 / frequency)
     write_spectrum(path / "noise.txt", frequency, {"onoise_spectrum": density})
     (path / "run.log").write_text("vn_uv = 100.0\n")
     frequency, density, total = sweeps.noise_results(tmp_path, "tt_1p20V_27C")
     assert total == 100.0
     table = sweeps.noise_table(frequency, density, total, "tt_1p20V_27C", (None, 300))
-    assert "1e+06 Hz   50.0" in table
-    assert "vn_uv = 100.0 uV" in table
-    assert "100.0 uV from the written spectrum" in table
+    spots = dict(line.split("  ", 1) for line in table.splitlines()[3:9])
+    assert {name: float(value) for name, value in spots.items()} == {
+        "100 Hz": 500.0, "1 kHz": 158.1, "10 kHz": 50.0, "100 kHz": 15.8,
+        "1 MHz": 5.0, "3.98 MHz": 2.5}
+    assert "from 100 Hz to 3.98 MHz at tt_1p20V_27C: vn_uv = 100.0 uV" in table
+
+    # 1/f power, so the linear trapezoid reads a little high at 20 points a decade
+    expected = 50e-9 * np.sqrt(1e4 * np.log(10 ** 4.6)) * 1e6
+    written = float(table.split(" uV from the written spectrum")[0].split()[-1])
+    assert written == pytest.approx(expected, rel=0.01)
 
 
 def test_noise_negative_density_fails(tmp_path):
