@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Tables and plots of the long sweeps, read from their signoff sim folders."""
 
-import argparse
 import csv
 import io
 import math
