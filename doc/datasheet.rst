@@ -1,0 +1,217 @@
+torgm datasheet
+===============
+
+torgm is a programmable continuous-time anti-aliasing filter for the ADC
+input of a low-power microcontroller, on IHP SG13G2 with 1.2 V sg13_lv
+devices. It is a fully differential second-order Gm-C lowpass with Q =
+0.707, whose cutoff is (code+1) x 0.5 MHz for a 3-bit code, from 0.5 to
+4 MHz. Each of its four cells (input, damping and two gyrators) is eight
+unit transconductors, and a code enables code+1 units in every cell through
+their bias gates, so that Gm/C follows the code while Q stays put and no
+switch sits in the signal path. Two Miller followers drive the 5 pF
+sampling loads. A test mode lets a production tester read the DC gain of
+every input and second-gyrator unit pair in turn.
+
+::
+
+    inp, inn --> [in] --> node 1 (C1) --> [g1] --> node 2 (C2) --+--> [follower] x2 --> outp, outn
+                  ^        |    ^                                |
+                  |        +[q]-+  damping                      |
+                  +------------------- [g2] <-------------------+
+    cmfb on each node, bias from the 10 uA PTAT input,
+    torgm_ctrl: code, test_en and clk --> pair_enable (in, g2), loop_enable (q, g1)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - Differential signal at 0.7 V common mode. The filter's input common
+       mode follows the source's through two 250 kOhm resistors.
+   * - outp, outn
+     - output
+     - Follower outputs, each for a 5 pF sampling load.
+   * - ibias
+     - input
+     - 10 uA PTAT bias current at 27 C, sunk by the IP's reference diode.
+   * - clk
+     - input
+     - 8 MHz clock. It runs the test-mode sequencer and is not used in
+       normal mode.
+   * - code0, code1, code2
+     - input
+     - Cutoff code, (code+1) x 0.5 MHz. Static in normal mode.
+   * - test_en
+     - input
+     - Test mode when high. Asynchronous, and the controller's only reset
+       while low.
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply
+     - 1.08 to 1.32 V
+     -
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Input common mode
+     - 0.7 V
+     - from a 1 kOhm source a side
+   * - Input amplitude
+     - 200 mVpp differential
+     - HD3 rated there, see the sweep below
+   * - Load
+     - 5 pF a side
+     -
+   * - Bias current
+     - 10 uA at 27 C, PTAT
+     - 7.77 uA at -40 C, 11.93 uA at 85 C
+   * - Clock
+     - 8 MHz
+     - test mode
+   * - Supply current
+     - 431 uA at code 7, tt
+     - sign-off run, extracted array
+
+Power-up. test_en must be held low for at least two clock cycles, with the
+clock running, after the supply is up. While test_en is low the
+synchroniser and the sequencer are cleared; a controller powered up with
+test_en high starts its sequence at an unknown unit. In normal mode the
+enables are a decode of the code pins alone and need no clock. The filter's
+own start-up, from the supply ramp to the output common mode within 20 mV
+of the input's, takes at most 11.2 us (ss, -40 C).
+
+Normal operation
+----------------
+
+Both enable words are the thermometer code of code+1 units, so every cell
+has code+1 units on and the cutoff scales with the code. The cutoff is not
+trimmed. Over the five sign-off corners it spans -20% (ss, 1.08 V, 85 C)
+to +17% (ff, 1.32 V, -40 C) of its nominal value, inside the 25% window,
+and its ratio from code to code holds within 2.6% under mismatch.
+
+Test mode
+---------
+
+Raising test_en starts the sequencer after a two-flop synchroniser. Unit k
+of the input and second-gyrator cells is then on, with unit 0 of the
+damping and first-gyrator cells, for 64 clocks (8 us at 8 MHz), k running
+from 0 to 7 and wrapping. The tester applies +50 mV differential in the
+first half of each step and -50 mV in the second, and reads the output at
+the end of each half. The difference over 100 mV is the pair's DC gain
+Gm_in/Gm_g2, free of offset. Every pair must read within 10% of 1. The
+controller and its benches are described in doc/logic.rst.
+
+Results
+-------
+
+The table holds the figures of the full sign-off run that CI makes,
+``signoff run signoff/torgm.toml``, over the five corners of the locked
+limits (tt at 1.20 V and 27 C; ss at 1.08 V with wcs passives at -40 C and
+85 C; ff at 1.32 V with bcs passives at 85 C and -40 C). "Extracted array"
+means that the four gm_array instances are the drawn array, extracted with
+capacitance by signoff, while bias, cmfb, follower and the controller are
+their schematics; "schematic" means schematics throughout; "model" marks
+figures of the Python model.
+
+@RESULTS@
+
+Model
+-----
+
+The model (``model/``) is the biquad's two nodal equations, with n units of
+gu behind one parasitic pole in every cell, each node's capacitance and
+lead, and the followers' measured response after node 2. Its parameters
+come from block runs that the model bench makes at each corner. Over 27
+points of process (tt, ss with wcs passives, ff with bcs), supply (1.08,
+1.20, 1.32 V) and temperature (-40, 27, 85 C), on the extracted array, the
+model's cutoff spans -19.7% to +17.6% of nominal and its Q 0.679 to 0.742.
+The table was made by ``make model_sweep``::
+
+    signoff sim review/model_sweep.toml model_sweep --corner <27 points> -j 2 --out build/signoff/model_sweep
+
+.. include:: model_sweep_table.rst
+
+Curves
+------
+
+Each plot is made by a Make target from the run it names, and the runs are
+recorded in doc/sweeps.rst with their commands and tables.
+
+.. image:: sweeps/ac.png
+
+Response at every code at the five corners, extracted array
+(``make ac_sweep ac_plot``).
+
+.. image:: sweeps/noise.png
+
+Output noise density at code 7 and tt, from .noise, extracted array
+(``make noise_sweep noise_plot``). Integrated from 100 Hz to 4 MHz it is
+107 uV.
+
+.. image:: sweeps/hd3.png
+
+HD3 against input amplitude at code 7, 100 kHz and tt, extracted array
+(``make hd3_sweep hd3_plot``): -52.0 dBc at 200 mVpp and -34.8 dBc at
+400 mVpp.
+
+.. image:: sweeps/testmode.png
+
+Test-mode pair gains over 40 mismatch samples at ss, 1.08 V, -40 C,
+extracted array (``make testmode_sweep testmode_plot``): 0.933 to 0.994,
+all within 10% of 1.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at three corners
+between the locked ones (``make crossings``): ff at 1.08 V and 85 C, ss at
+1.20 V and 85 C with bcs passives, and ff at 1.32 V and -40 C with wcs
+passives. Every block worked and every row those benches hold was met.
+The figures are in doc/design_notes.rst.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - gm_array, one cell (148 x 26.6 um)
+     - 3953 um2
+     - drawn, DRC clean and LVS matched
+   * - four cells
+     - 15812 um2
+     - from the drawn array
+   * - C1 and C2, two of each (cap_cmim)
+     - 11282 um2
+     - device area of the schematic
+   * - follower Miller capacitors, two
+     - 841 um2
+     - device area of the schematic
+   * - torgm_ctrl
+     - @CTRL_AREA@
+     - placed and routed by the stock OpenROAD flow
+
+Bias, cmfb, followers and the top level are not drawn, so the IP's area is
+not given. The parts above come to about 0.03 mm2.
