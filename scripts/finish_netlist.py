@@ -53,6 +53,25 @@ def read_kit_cells(text):
     return cells
 
 
+def read_empty_cells(text):
+    """Names of the kit subcircuits that hold no device, such as the fillers."""
+    empty = set()
+    current = None
+    for raw in text.splitlines():
+        fields = raw.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("+"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            current = fields[1]
+            empty.add(current)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            empty.discard(current)
+    return empty
+
+
 def port_bit_names(name, port, renames):
     """Subcircuit pin names of one Yosys port, e.g. code -> code0 code1 code2."""
     match = re.fullmatch(r"(.+)\[(\d+)\]", name)
@@ -71,11 +90,18 @@ def port_bit_names(name, port, renames):
 
 
 def spice_name(text):
-    return re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_") or "n"
+    name = re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_") or "n"
+    # OpenROAD names its nets _09_ and the like, and a node that reads as a
+    # number can be taken for another (09 and 9) or for ground (00).
+    return "n_" + name if name[0].isdigit() else name
 
 
-def finish(netlist, kit_cells, top, ports, renames):
-    """Return the finished subcircuit text; raise NetlistError on anything unmappable."""
+def finish(netlist, kit_cells, top, ports, renames, empty_cells=()):
+    """Return the finished subcircuit text; raise NetlistError on anything unmappable.
+
+    Instances of empty_cells, kit subcircuits without devices, are left out
+    and counted in the header, provided that they have supply pins only.
+    """
     modules = netlist.get("modules")
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"module {top} not found in the Yosys netlist")
@@ -117,7 +143,9 @@ def finish(netlist, kit_cells, top, ports, renames):
     drivers = {}
     loads = set()
     instances = []
-    for index, (cell_name, cell) in enumerate(module.get("cells", {}).items(), start=1):
+    left_out = {}
+    index = 0
+    for cell_name, cell in module.get("cells", {}).items():
         kind = cell.get("type", "")
         if kind not in kit_cells:
             raise NetlistError(f"cell {cell_name} of type {kind} is not in the kit")
@@ -126,6 +154,13 @@ def finish(netlist, kit_cells, top, ports, renames):
             raise NetlistError(f"kit cell {kind} does not end with VDD VSS")
         signal_pins = kit_pins[:-2]
         connections = cell.get("connections", {})
+
+        if kind in empty_cells:
+            if signal_pins or connections:
+                raise NetlistError(f"cell {cell_name} ({kind}) has no devices but has signal pins")
+            left_out[kind] = left_out.get(kind, 0) + 1
+            continue
+        index += 1
         # an unconnected pin keeps its direction only in the cell's black box
         blackbox = modules.get(kind, {}).get("ports", {})
         pin_directions = {pin: port["direction"] for pin, port in blackbox.items()}
@@ -189,7 +224,11 @@ def finish(netlist, kit_cells, top, ports, renames):
         if len(header[-1]) + len(pin) > 78:
             header.append("+")
         header[-1] += " " + pin
-    lines = [f"* {top} on sg13g2 standard cells, finished from the Yosys netlist", ""]
+    lines = [f"* {top} on sg13g2 standard cells, finished from the Yosys netlist"]
+    if left_out:
+        counts = ", ".join(f"{count} {kind}" for kind, count in sorted(left_out.items()))
+        lines.append(f"* left out, as their kit subcircuits hold no devices: {counts}")
+    lines.append("")
     lines += header + instances + [f".ends {top}", ""]
     return "\n".join(lines)
 
@@ -216,10 +255,11 @@ def main(argv=None):
 
     try:
         with open(args.kit) as handle:
-            kit_cells = read_kit_cells(handle.read())
+            kit_text = handle.read()
+        kit_cells = read_kit_cells(kit_text)
         with open(args.netlist) as handle:
             netlist = json.load(handle)
-        text = finish(netlist, kit_cells, args.top, ports, renames)
+        text = finish(netlist, kit_cells, args.top, ports, renames, read_empty_cells(kit_text))
     except (OSError, ValueError, KeyError, TypeError, AttributeError, NetlistError) as error:
         print(f"finish_netlist: {error}", file=sys.stderr)
         return 1

@@ -167,3 +167,80 @@ def test_port_list_mismatch_fails(small, kit_cells):
 def test_supply_name_clash_fails(small, kit_cells):
     with pytest.raises(finish_netlist.NetlistError):
         finish_netlist.finish(small, kit_cells, "toy", SMALL_PORTS[:-1] + ["vdd"], {**SMALL_RENAMES, "flag": "vdd"})
+
+
+# cells without devices
+
+def test_empty_cells_found():
+    text = (
+        ".subckt filler VDD VSS\n.ends\n"
+        "* a comment between cells\n"
+        ".subckt diode A\n+ VDD VSS\nD1 VSS A dnwell\n.ends\n"
+        ".SUBCKT spacer VDD VSS\n* no devices\n.ENDS\n"
+    )
+    assert finish_netlist.read_empty_cells(text) == {"filler", "spacer"}
+
+
+@needs_kit
+def test_kit_empty_cells_are_the_fillers():
+    empty = finish_netlist.read_empty_cells(KIT.read_text())
+    assert empty == {"sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8"}
+
+
+def add_fillers(netlist):
+    cells = netlist["modules"]["toy"]["cells"]
+    for name, kind in [("FILLER_0_0", "sg13g2_fill_1"), ("FILLER_0_1", "sg13g2_fill_8"),
+                       ("FILLER_1_0", "sg13g2_fill_1")]:
+        cells[name] = {"type": kind, "port_directions": {}, "connections": {}}
+
+
+@needs_kit
+def test_fillers_left_out(small, kit_cells):
+    add_fillers(small)
+    empty = finish_netlist.read_empty_cells(KIT.read_text())
+    text = finish_netlist.finish(small, kit_cells, "toy", SMALL_PORTS, SMALL_RENAMES, empty)
+    expected = (CASES / "finish_small.spice").read_text().replace(
+        "netlist\n",
+        "netlist\n* left out, as their kit subcircuits hold no devices: "
+        "2 sg13g2_fill_1, 1 sg13g2_fill_8\n",
+        1,
+    )
+    assert text == expected
+
+
+@needs_kit
+def test_fillers_kept_without_empty_list(small, kit_cells):
+    add_fillers(small)
+    text = finish_small(small, kit_cells)
+    assert text.count("vdd vss sg13g2_fill_1\n") == 2
+    assert "left out" not in text
+
+
+@needs_kit
+def test_empty_cell_with_signal_pin_fails(small, kit_cells):
+    add_fillers(small)
+    small["modules"]["toy"]["cells"]["FILLER_0_0"]["connections"]["A"] = [10]
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_netlist.finish(small, kit_cells, "toy", SMALL_PORTS, SMALL_RENAMES, {"sg13g2_fill_1"})
+
+
+@needs_kit
+def test_device_cell_in_empty_list_fails(small, kit_cells):
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_netlist.finish(small, kit_cells, "toy", SMALL_PORTS, SMALL_RENAMES, {"sg13g2_inv_1"})
+
+
+# net names from the routed netlist
+
+@pytest.mark.parametrize("name, expected", [("_09_", "n_09"), ("00", "n_00"), ("sync[1]", "sync_1"), ("net7", "net7")])
+def test_numeric_net_names_prefixed(name, expected):
+    assert finish_netlist.spice_name(name) == expected
+
+
+@needs_kit
+def test_routed_net_names(small, kit_cells):
+    netnames = small["modules"]["toy"]["netnames"]
+    netnames["_10_"] = netnames.pop("$abc$51$new_n10")
+    netnames["_10_"].pop("hide_name", None)
+    text = finish_small(small, kit_cells)
+    assert "x2 n_10 sel0 sel1 vdd vss sg13g2_nand2b_1" in text
