@@ -11,22 +11,29 @@ export TMPDIR ?= /tmp
 
 all: logic
 
-# controller as kit standard cells, finished as a SPICE subcircuit, and the
-# testmode deck's co-simulated controller with the top that runs it
+# controller through the stock OpenROAD flow, its routed netlist finished as
+# a SPICE subcircuit, and the testmode deck's co-simulated controller with
+# the top that runs it
 logic: build/torgm_ctrl.spice build/torgm_ctrl_cosim.vvp build/torgm_testmode.spice
 
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+ROUTED = build/flow/torgm_ctrl_routed.v
 
-build/torgm_ctrl.json build/torgm_ctrl.v &: rtl/torgm_ctrl.sv scripts/torgm_ctrl_synth.tcl
+# The flow's log is long, so it goes to build/flow.log and its tail is shown on failure.
+$(ROUTED): rtl/torgm_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc \
+  flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl
 	mkdir -p build
-	yosys -q -c scripts/torgm_ctrl_synth.tcl -l build/torgm_ctrl.yosys.log
+	NUM_CORES=$(JOBS) flow/run.sh > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
+
+build/torgm_ctrl.json: $(ROUTED) scripts/torgm_ctrl_routed.tcl
+	yosys -q -c scripts/torgm_ctrl_routed.tcl -l build/torgm_ctrl.yosys.log
 
 build/torgm_ctrl.spice: build/torgm_ctrl.json scripts/finish_netlist.py
 	$(PYTHON) scripts/finish_netlist.py build/torgm_ctrl.json -o $@
 
 # Icarus reports every edge-sensitive specify path of the kit's cells, which
 # it ignores, so its messages go to a log that is shown only on failure.
-build/torgm_ctrl_cosim.vvp: benches/torgm_ctrl_cosim.v build/torgm_ctrl.v
+build/torgm_ctrl_cosim.vvp: benches/torgm_ctrl_cosim.v $(ROUTED)
 	iverilog -g2012 -s torgm_ctrl_cosim -o $@ $^ \
 	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
 	  2> build/torgm_ctrl_cosim.log || { cat build/torgm_ctrl_cosim.log; rm -f $@; exit 1; }
