@@ -14,6 +14,11 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
+# OpenROAD saves its report pictures through Qt, which wants a private
+# runtime folder; this one keeps it inside the build.
+export XDG_RUNTIME_DIR=$work/runtime
+mkdir -m 700 "$XDG_RUNTIME_DIR"
+
 # The ORFS Makefile looks for its tools under its own install tree unless
 # told, so the ones on PATH are named.
 make --no-print-directory -f "$FLOW_HOME/Makefile" \
