@@ -138,8 +138,8 @@ through 12 us in 7 minutes, but the whole circuit advances about 3 us in 10
 minutes at tt, so the 65 us run would take over 3 hours a corner.
 
 The testmode deck therefore runs the controller's gate-level netlist in
-Icarus through ngspice's d_cosim, compiled by ``make logic`` from the Yosys
-netlist with the kit's cell models. The 8 MHz clock is a digital source
+Icarus through ngspice's d_cosim, compiled by ``make logic`` from the
+controller's routed netlist (doc/flow.rst) with the kit's cell models. The 8 MHz clock is a digital source
 inside the co-simulated controller, so the analog circuit sees only the
 enable changes and the tester's input steps. The enables leave through
 dac_bridges into kit buffers as transistors, and the deck's top is

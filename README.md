@@ -71,8 +71,10 @@ prints.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, which judges every figure against the locked limits. It also needs
-ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, Magic and
-Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3; the two
+ngspice 45, Yosys with read_slang, OpenROAD with OpenSTA, the
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (default /opt/orfs/flow),
+Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under
+`$PDK_ROOT`, GNU make and Python 3; the two
 commands below install the Python packages they use.
 
     make filter    # the filter at the typical corner: cutoff and Q at each code
@@ -88,7 +90,8 @@ for sizing.
 | circuit/ | one SPICE subcircuit a block; biquad and torgm are the two levels above |
 | layout/ | the gdstk script that draws gm_array (`make gds`) and the script behind doc/gm_array.png (`make array_png`) |
 | rtl/ | torgm_ctrl in SystemVerilog |
-| scripts/ | synthesis of torgm_ctrl onto the kit cells and the script that finishes its SPICE netlist |
+| flow/ | the stock OpenROAD flow's configuration for torgm_ctrl and the script that runs it (doc/flow.rst) |
+| scripts/ | the scripts that read torgm_ctrl's routed netlist and finish it as a SPICE subcircuit |
 | benches/ | one ngspice deck a bench, and benches/post/ with the measurement scripts |
 | sizing/ | the gm/ID sweep deck |
 | signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
