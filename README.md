@@ -55,7 +55,8 @@ follower's schematic alone.
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 62.8 deg | ff, -40 C | extracted array | met |
 | Start-up to output common mode within 20 mV | at most 20 us | 11.2 us | ss, -40 C | extracted array | met |
 | Array transconductance ratio, gm_array alone (gm_ratio) | at most 5% | 0.021% | ss, -40 C | extracted array | met |
-| Model, logic bench and flow rows | | not built | | | open, see signoff/pending |
+| Controller after the stock flow: route violations, slack slow, slack fast | 0; at least 0 ns | 0; 0.280 ns; 0.090 ns | slow and fast Liberty | routed layout, extracted | met in `signoff sim`, see doc/flow.rst |
+| Model and logic bench rows | | not built | | | open, see signoff/pending |
 
 The drawn array passes the kit's KLayout DRC with no error and matches its
 schematic in LVS (`signoff run signoff/gm_array.toml`). It measures 148 by
@@ -92,12 +93,12 @@ for sizing.
 | rtl/ | torgm_ctrl in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration for torgm_ctrl and the script that runs it (doc/flow.rst) |
 | scripts/ | the scripts that read torgm_ctrl's routed netlist and finish it as a SPICE subcircuit |
-| benches/ | one ngspice deck a bench, and benches/post/ with the measurement scripts |
+| benches/ | one ngspice deck a bench, benches/post/ with the measurement scripts, and the flow bench (flow.py) |
 | sizing/ | the gm/ID sweep deck |
 | signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
 | review/ | the crossings' configuration, which CI does not run |
 | tests/ | pytest tests of the scripts, their cases, and the planted faults |
-| doc/ | design review, design notes and the picture of the drawn array |
+| doc/ | design review, design notes, the controller's layout flow and the picture of the drawn array |
 
 The sign-off verdict is the last line that `signoff run` prints. Only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that every failing item is on the
