@@ -144,7 +144,7 @@ Cell area                  1261 um2, 37% of the core
 Core                       60.0 x 56.7 um (3402 um2)
 Die                        95.5 x 95.5 um, with the stock 17.5 um margin for the
                            platform's TopMetal power ring
-Flow run time              about 105 s wall on two cores (detailed route 16 s, clock
+Flow run time              90 to 110 s wall on two cores (detailed route 16 s, clock
                            tree 11 s, global route 10 s, the rest mostly the ORFS
                            Makefile starting each step)
 Flow bench run time        about 10 s (KLayout DRC 7 s, both timing sessions)
@@ -155,9 +155,11 @@ through the decoder to an enable output, with both external delays at 0.
 The flow's hold repair inserted one delay cell on the path into the
 synchroniser's second flop.
 
-``make logic`` took 109 s in this run against about 1 s with the Yosys
-synthesis that it replaces, so the flow adds close to two minutes to every
-build from a clean tree. An unchanged tree rebuilds nothing.
+``make logic`` took 89 s from a clean clone on an otherwise idle machine
+and 109 s while other simulations ran, against about 1 s with the Yosys
+synthesis that it replaces. The flow therefore adds about one and a half to
+two minutes to every build from a clean tree. An unchanged tree rebuilds
+nothing.
 
 The whole circuit with the routed controller
 --------------------------------------------
