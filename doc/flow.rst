@@ -56,7 +56,7 @@ Item                   Setting                                          Reason
 clk                    125 ns (8 MHz), propagated once the tree is      The bench clock
                        built
 Uncertainty            0.2 ns setup, 0.05 ns hold
-code[2:0]              Input delay 25 ns max, 0 min against clk          Set by configuration registers on clk and
+code[2:0]              Input delay 25 ns max, 0 min, against clk        Set by configuration registers on clk and
                                                                         then held
 pair_enable,           Output delay 25 ns max, 0 min, load 10 fF        Gate inputs of the analog enables, about
 loop_enable                                                             one small buffer plus wiring
