@@ -43,7 +43,7 @@ build/torgm_testmode.spice: circuit/torgm.spice scripts/testmode_top.py
 	$(PYTHON) scripts/testmode_top.py circuit/torgm.spice -o $@
 
 # controller benches in Icarus and Verilator, on the RTL and on LOGIC_NETLIST
-LOGIC_NETLIST ?= build/torgm_ctrl.v
+LOGIC_NETLIST ?= $(ROUTED)
 
 logic_bench: $(LOGIC_NETLIST)
 	$(PYTHON) benches/logic/run.py --netlist $(LOGIC_NETLIST)

@@ -49,8 +49,9 @@ Testbenches
 five simulations and prints two figures. Sign-off runs the same command as
 the ``logic`` bench, once at tt_1p20V_27C, because no analog corner bears
 on it. The gate-level netlist is a parameter (``--netlist``, or
-``LOGIC_NETLIST`` for make) and defaults to the Yosys netlist
-``build/torgm_ctrl.v`` that the testmode deck co-simulates. Icarus runs
+``LOGIC_NETLIST`` for make) and defaults to the routed netlist of the
+stock OpenROAD flow, ``build/flow/torgm_ctrl_routed.v``, which the testmode
+deck also co-simulates. Icarus runs
 that netlist with the kit's standard-cell Verilog models and ignores
 their specify delays, so every gate-level run is zero-delay.
 
@@ -96,7 +97,7 @@ unknown_outputs   unknown output bits summed over both reset runs     0
 ================  ==================================================  ==========
 
 The clean figures are from ``signoff sim signoff/torgm.toml logic --corner
-tt_1p20V_27C`` on the RTL and the Yosys netlist (no layout is involved).
+tt_1p20V_27C`` on the RTL and the routed netlist.
 The command takes about 13 s, almost all of it Verilator's C++ build. A
 simulator that fails to build or run, a time-out, or a log line that the
 runner does not recognise makes the command exit non-zero without

@@ -18,7 +18,7 @@ sys.modules["logic_run"] = logic_run
 spec.loader.exec_module(logic_run)
 
 RUNS = {run.name: run for run in logic_run.RUNS}
-NETLIST = ROOT / "build" / "torgm_ctrl.v"
+NETLIST = ROOT / "build" / "flow" / "torgm_ctrl_routed.v"
 
 
 def run_script(*arguments, folder, environment=None):

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "torgm_ctrl.sv"
-NETLIST = Path("build/torgm_ctrl.v")
+NETLIST = Path("build/flow/torgm_ctrl_routed.v")
 
 BUILD_SECONDS = 300
 RUN_SECONDS = 60
