@@ -148,9 +148,11 @@ whole-circuit deck keeps the controller as transistors. The deck now takes
 ngspice's default reltol and a 100 ns maximum step; reltol 1e-4 read the
 same gains within 3e-5 at tt.
 
-The schematic runs (``signoff sim signoff/torgm.toml testmode --corner C``)
-give these pair gains, each the worst and best of the eight pairs, and the
-sequence check passes at every corner.
+The schematic runs (``signoff sim signoff/torgm.toml testmode --corner C``,
+before the array was drawn and C1 and C2 sized again) gave these pair
+gains, each the worst and best of the eight pairs, and the sequence check
+passed at every corner. On the extracted array with the routed controller
+the pairs read 0.96891 to 0.96895 at tt.
 
 ==============  ============  ===========  ===========  ==========
 Corner          Worst         Best         Time points  Run time
