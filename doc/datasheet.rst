@@ -14,12 +14,16 @@ every input and second-gyrator unit pair in turn.
 
 ::
 
-    inp, inn --> [in] --> node 1 (C1) --> [g1] --> node 2 (C2) --+--> [follower] x2 --> outp, outn
-                  ^        |    ^                                |
-                  |        +[q]-+  damping                      |
-                  +------------------- [g2] <-------------------+
-    cmfb on each node, bias from the 10 uA PTAT input,
-    torgm_ctrl: code, test_en and clk --> pair_enable (in, g2), loop_enable (q, g1)
+                     +------------------------------ biquad ------------------------------+
+                     |                                                                     |
+     inp, inn ------>+--> [in] --> node 1 (C1 + lead) --> [g1] --> node 2 (C2 + lead) --+--+--> [follower] x2 --> outp, outn
+     (0.7 V CM,      |     ^         |      ^                                           |  |     (5 pF each)
+      1 kOhm)        |     |         +-[q]--+  damping                                  |  |
+                     |     +------------------------------- [g2] <----------------------+  |
+                     |   [cmfb 1] on node 1, [cmfb 2] on node 2, vref from inp and inn      |
+                     +---------------------------------------------------------------------+
+     ibias (10 uA PTAT) --> [bias] --> vbn, vbp, vbn_cmfb, vbn_follower
+     clk, test_en, code[2:0] --> [torgm_ctrl] --> pair_enable (in, g2), loop_enable (q, g1)
 
 Ports
 -----
@@ -88,7 +92,7 @@ Operating conditions
      - 8 MHz
      - test mode
    * - Supply current
-     - 431 uA at code 7, tt
+     - 432 uA at code 7, tt
      - sign-off run, extracted array
 
 Power-up. test_en must be held low for at least two clock cycles, with the
@@ -124,7 +128,7 @@ Results
 -------
 
 The table holds the figures of the full sign-off run that CI makes,
-``signoff run signoff/torgm.toml``, over the five corners of the locked
+``signoff run signoff/torgm.toml`` on a clean clone, over the five corners of the locked
 limits (tt at 1.20 V and 27 C; ss at 1.08 V with wcs passives at -40 C and
 85 C; ff at 1.32 V with bcs passives at 85 C and -40 C). "Extracted array"
 means that the four gm_array instances are the drawn array, extracted with
@@ -132,7 +136,160 @@ capacitance by signoff, while bias, cmfb, follower and the controller are
 their schematics; "schematic" means schematics throughout; "model" marks
 figures of the Python model.
 
-@RESULTS@
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 20 12 18 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner of the worst
+     - Netlist
+     - Status
+   * - Passband gain, code 3, 200 kHz (function_tt)
+     - -0.5 to 0.5 dB
+     - -0.27 dB
+     - tt
+     - extracted array
+     - met
+   * - Rejection of 8 MHz against 200 kHz, code 3 (function)
+     - at least 18 dB
+     - 22.5 dB
+     - ff, -40 C
+     - extracted array
+     - met
+   * - Cutoff, code 0
+     - 0.375 to 0.625 MHz
+     - 0.402 MHz (0.578 at ff, -40 C)
+     - ss, 85 C
+     - extracted array
+     - met, outside the 12% stretch at ss, 85 C and ff, -40 C
+   * - Cutoff, code 7
+     - 3.0 to 5.0 MHz
+     - 3.196 MHz (4.694 at ff, -40 C)
+     - ss, 85 C
+     - extracted array
+     - met, outside the 12% stretch at ss, 85 C and ff, -40 C
+   * - Q, every code
+     - 0.601 to 0.813
+     - 0.738 (least 0.677)
+     - ff, -40 C
+     - extracted array
+     - met
+   * - Cutoff ratio error, codes 0 to 6, 40 samples
+     - at most 5%
+     - 2.58%
+     - ss, -40 C, sample 9
+     - extracted array
+     - met
+   * - Samples with offset within 15 mV
+     - at least 95%
+     - 97.5% (39 of 40; sample 15 reads 16.0 mV, rms 5.4 mV)
+     - ss, -40 C
+     - extracted array
+     - met
+   * - HD3, 200 mVpp, 100 kHz, code 7
+     - at most -30 dBc
+     - -45.2 dBc
+     - ss, -40 C
+     - extracted array
+     - met, and within the -36 dBc stretch
+   * - Follower phase margin
+     - at least 55 deg
+     - 60.4 deg
+     - ff, -40 C
+     - schematic
+     - met
+   * - Follower bandwidth
+     - at least 12 MHz
+     - 33.4 MHz
+     - ss, 85 C
+     - schematic
+     - met
+   * - Output noise, code 7, to 4 MHz (.noise estimate)
+     - at most 300 uV
+     - 107 uV
+     - tt
+     - extracted array
+     - met
+   * - Supply current, code 7
+     - at most 500 uA
+     - 432 uA
+     - tt
+     - extracted array
+     - met
+   * - Test-mode pair gain, controller co-simulated
+     - 0.9 to 1.1
+     - 0.958 (greatest 0.971)
+     - ss, 85 C
+     - extracted array
+     - met
+   * - Common-mode loop phase margin, codes 0 and 7
+     - at least 55 deg
+     - 62.8 deg
+     - ff, -40 C
+     - extracted array
+     - met
+   * - Start-up to output common mode within 20 mV
+     - at most 20 us
+     - 11.2 us
+     - ss, -40 C
+     - extracted array
+     - met
+   * - Model cutoff against the transistors, every code (model_cutoff)
+     - at most 5%
+     - 1.60%
+     - ff, 85 C
+     - model against extracted array
+     - met
+   * - Model cutoff against the schematic, every code
+     - at most 5%
+     - 1.55%
+     - ff, 85 C
+     - model against schematic
+     - met
+   * - Controller bench mismatches (logic_bench)
+     - 0
+     - 0
+     - 
+     - RTL in Icarus and Verilator, routed netlist in Icarus
+     - met
+   * - Unknown outputs after reset (logic_reset)
+     - 0
+     - 0
+     - 
+     - RTL and routed netlist in Icarus
+     - met
+   * - Controller route and DRC violations after the stock flow
+     - 0
+     - 0
+     - 
+     - routed layout
+     - met
+   * - Controller worst slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.280 ns slow, 0.090 ns fast
+     - 
+     - routed layout, extracted by OpenRCX
+     - met
+   * - Array transconductance ratio, gm_array alone (gm_ratio)
+     - at most 5%
+     - 0.021%
+     - ss, -40 C
+     - extracted array
+     - met
+
+The stretch row unit_gm_spread reads 0.603% against its 0.6% budget, and
+the 12% stretch rows of the cutoff are missed at ss, 85 C and ff, -40 C;
+stretch rows gate nothing. The differential offset at code 0 has an rms of
+5.4 mV over the 40 samples, against the 5.8 mV of the budget. The four
+planted faults (damping cell uncrossed, unit tail at half width, dummy-pair
+gate on the wrong input, thermometer decode one unit short) are caught by
+function_tt, cutoff_c7, the array's LVS and logic_bench. The flow bench
+also counts 15 violations of the KLayout density rules for the whole chip
+and for 800 um windows, which a 96 um block can't meet alone. They are
+printed as flow.drc_density_violations with no limit and are left to the
+chip's fill.
 
 Model
 -----
@@ -210,8 +367,8 @@ Area
      - 841 um2
      - device area of the schematic
    * - torgm_ctrl
-     - @CTRL_AREA@
-     - placed and routed by the stock OpenROAD flow
+     - 9120 um2 (95.5 x 95.5 um, 1261 um2 of cells)
+     - placed and routed by the stock OpenROAD flow (doc/flow.rst)
 
 Bias, cmfb, followers and the top level are not drawn, so the IP's area is
-not given. The parts above come to about 0.03 mm2.
+not given. The parts above come to about 0.037 mm2.

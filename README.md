@@ -29,13 +29,16 @@ capacitance through a switched dummy pair.
 
 ## Results
 
-Figures from the full sign-off run `signoff run signoff/torgm.toml` (the run
-CI makes) over the five corners of the locked limits: tt (1.20 V, 27 C), ss
-at 1.08 V with wcs passives at -40 C and at 85 C, and ff at 1.32 V with bcs
-passives at 85 C and at -40 C. Every whole-circuit row runs on the drawn
-unit array, extracted by `signoff` in all four cells, with the other blocks
-as their schematics ("extracted array" below). The follower rows run the
-follower's schematic alone.
+Figures from the full sign-off run `signoff run signoff/torgm.toml` that CI
+makes, on a clean clone of the commit that added the model, the logic
+benches and the flow, over the five corners of the locked limits: tt (1.20
+V, 27 C), ss at 1.08 V with wcs passives at -40 C and at 85 C, and ff at
+1.32 V with bcs passives at 85 C and at -40 C. Every whole-circuit row runs
+on the drawn unit array, extracted by `signoff` in all four cells, with the
+other blocks as their schematics and the controller as the transistors of
+its routed netlist ("extracted array" below). The follower rows run the
+follower's schematic alone. doc/datasheet.rst carries the same table with
+the curves and the long sweeps.
 
 | Row | Limit | Worst figure | Corner of the worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -44,19 +47,31 @@ follower's schematic alone.
 | Cutoff, code 0 | 0.375 to 0.625 MHz | 0.402 MHz (0.578 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Cutoff, code 7 | 3.0 to 5.0 MHz | 3.196 MHz (4.694 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Q, every code | 0.601 to 0.813 | 0.738 (least 0.677) | ff, -40 C | extracted array | met |
-| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.59% | ss, -40 C, sample 33 | extracted array | met |
-| Samples with offset within 15 mV | at least 95% | 100% (largest 12.6 mV) | ss, -40 C | extracted array | met |
+| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.58% | ss, -40 C, sample 9 | extracted array | met |
+| Samples with offset within 15 mV | at least 95% | 97.5% (39 of 40; sample 15 reads 16.0 mV, rms 5.4 mV) | ss, -40 C | extracted array | met |
 | HD3, 200 mVpp, 100 kHz, code 7 | at most -30 dBc | -45.2 dBc | ss, -40 C | extracted array | met, and within the -36 dBc stretch |
 | Follower phase margin | at least 55 deg | 60.4 deg | ff, -40 C | schematic | met |
 | Follower bandwidth | at least 12 MHz | 33.4 MHz | ss, 85 C | schematic | met |
 | Output noise, code 7, to 4 MHz (.noise estimate) | at most 300 uV | 107 uV | tt | extracted array | met |
-| Supply current, code 7 | at most 500 uA | 431 uA | tt | extracted array | met |
+| Supply current, code 7 | at most 500 uA | 432 uA | tt | extracted array | met |
 | Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971) | ss, 85 C | extracted array | met |
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 62.8 deg | ff, -40 C | extracted array | met |
 | Start-up to output common mode within 20 mV | at most 20 us | 11.2 us | ss, -40 C | extracted array | met |
+| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 1.60% | ff, 85 C | model against extracted array | met |
+| Model cutoff against the schematic, every code | at most 5% | 1.55% | ff, 85 C | model against schematic | met |
+| Controller bench mismatches (logic_bench) | 0 | 0 | | RTL in Icarus and Verilator, routed netlist in Icarus | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL and routed netlist in Icarus | met |
+| Controller route and DRC violations after the stock flow | 0 | 0 | | routed layout | met |
+| Controller worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.280 ns slow, 0.090 ns fast | | routed layout, extracted by OpenRCX | met |
 | Array transconductance ratio, gm_array alone (gm_ratio) | at most 5% | 0.021% | ss, -40 C | extracted array | met |
-| Controller after the stock flow: route violations, slack slow, slack fast | 0; at least 0 ns | 0; 0.280 ns; 0.090 ns | slow and fast Liberty | routed layout, extracted | met in `signoff sim`, see doc/flow.rst |
-| Model and logic bench rows | | not built | | | open, see signoff/pending |
+
+The stretch row unit_gm_spread (sigma of one unit's gm over its array's
+mean, 40 samples at ss, -40 C) reads 0.603% against its 0.6% budget and
+gates nothing. All four planted faults are caught: the damping cell's
+outputs uncrossed (function_tt), a unit tail at half width in the layout
+and the schematic (cutoff_c7), one dummy-pair gate on the wrong input (lvs
+of gm_array) and the thermometer decode one unit short (logic_bench).
+`signoff/pending`, which CI prints, holds no row.
 
 The drawn array passes the kit's KLayout DRC with no error and matches its
 schematic in LVS (`signoff run signoff/gm_array.toml`). It measures 148 by
@@ -64,9 +79,6 @@ schematic in LVS (`signoff run signoff/gm_array.toml`). It measures 148 by
 GDS.
 
 ![gm_array](doc/gm_array.png)
-
-Rows still open, with their reasons, are listed in `signoff/pending`, which CI
-prints.
 
 ## Setting up and running
 
@@ -81,10 +93,17 @@ commands below install the Python packages they use.
     make filter    # the filter at the typical corner: cutoff and Q at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check`. `make review` runs the design-review benches
-(unit and oppoint), `make crossings` runs each block's shortest bench at the
-corners between the locked ones, and `make gmid` writes the gm/ID tables used
-for sizing.
+`.ci/run` calls `make check`. Longer runs stay outside CI and record their
+results in doc/:
+
+| Target | What it runs | Results |
+|---|---|---|
+| `make model_sweep` | the model over tt, ss and ff, 1.08 to 1.32 V, -40 to 85 C (27 points) | doc/model_sweep_table.rst |
+| `make sweeps`, then `make plotdeps sweep_plots` | HD3 against amplitude, test-mode gains over 40 samples, the response at every code at five corners, the noise density | doc/sweeps.rst, doc/sweeps/ |
+| `make crossings` | each block's shortest bench at the corners between the locked ones | doc/design_notes.rst |
+| `make review` | the unit bench at five corners and 40 samples, the oppoint bench at both slow corners | doc/design_review.rst |
+| `make logic_bench` | the controller's testbenches alone | doc/logic.rst |
+| `make gmid` | the gm/ID tables used for sizing | build/gmid |
 
 | Folder | Contents |
 |---|---|
@@ -92,13 +111,14 @@ for sizing.
 | layout/ | the gdstk script that draws gm_array (`make gds`) and the script behind doc/gm_array.png (`make array_png`) |
 | rtl/ | torgm_ctrl in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration for torgm_ctrl and the script that runs it (doc/flow.rst) |
-| scripts/ | the scripts that read torgm_ctrl's routed netlist and finish it as a SPICE subcircuit |
-| benches/ | one ngspice deck a bench, benches/post/ with the measurement scripts, and the flow bench (flow.py) |
+| model/ | the Python model of the biquad and the model bench with its block-run decks |
+| scripts/ | the scripts that read torgm_ctrl's routed netlist and finish it as a SPICE subcircuit, the model sweep's corners and tables, and the sweeps' tables and plots |
+| benches/ | one ngspice deck a bench, benches/post/ with the measurement scripts, benches/logic/ with the controller's testbenches, and the flow bench (flow.py) |
 | sizing/ | the gm/ID sweep deck |
 | signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
-| review/ | the crossings' configuration, which CI does not run |
+| review/ | the crossings' and the model sweep's configurations, which CI does not run |
 | tests/ | pytest tests of the scripts, their cases, and the planted faults |
-| doc/ | design review, design notes, the controller's layout flow and the picture of the drawn array |
+| doc/ | the datasheet, design review, design notes, the controller's logic and layout flow, the sweeps and the picture of the drawn array |
 
 The sign-off verdict is the last line that `signoff run` prints. Only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that every failing item is on the
