@@ -285,7 +285,7 @@ stretch rows gate nothing. The differential offset at code 0 has an rms of
 5.4 mV over the 40 samples, against the 5.8 mV of the budget. The four
 planted faults (damping cell uncrossed, unit tail at half width, dummy-pair
 gate on the wrong input, thermometer decode one unit short) are caught by
-function_tt, cutoff_c7, the array's LVS and logic_bench. The flow bench
+testmode, cutoff_c7, the array's LVS and logic_bench. The flow bench
 also counts 15 violations of the KLayout density rules for the whole chip
 and for 800 um windows, which a 96 um block can't meet alone. They are
 printed as flow.drc_density_violations with no limit and are left to the

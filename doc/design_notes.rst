@@ -665,3 +665,28 @@ halved tails can no longer carry the loads' current, and the common-mode
 loops run out of range, which the array run with its load gates held at
 vbp does not see. The fault entry names cutoff_c7, which catches it at
 every corner.
+
+CI time with the routed controller
+----------------------------------
+The first clean-clone CI with the model, the logic benches and the flow
+took 2405 s on eight cores, against the 30 minutes aimed at. The flow adds
+about 90 s to ``make logic``. In the sign-off run the spec check took
+1692 s and the planted faults 564 s. The run folders' spans summed to
+about 12,400 s: mismatch 4013 s (40 samples), function 2941 s, startup
+2576 s, model 991 s, ac 493 s, testmode 393 s, hd3 323 s and the rest
+under 300 s each. The function runs took 9 to 12 minutes each against 3.6
+to 4.7 before, and the startup runs 8 to 10.5 against 5.9 to 6.7.
+
+The routed controller is the cause. Its 89 cells (22 port buffers, three
+clock buffers and a hold delay among them) are all transistors in the
+whole-circuit decks. A function run at tt alone took 541 s for 4,918 time
+points, about 110 ms a point, against 358 s with the Yosys netlist in the
+same run of the flow's checks. Loosening vntol and abstol tenfold left the
+time at 549 s, and a 10 ns maximum step saved 8% but moved the rejection
+figure from 24.93 to 25.60 dB, so neither was taken.
+
+The damping fault was judged on function_tt, one function run of about
+nine minutes after the spec check. It is now judged on the testmode row,
+about a minute a corner: with the damping cell uncrossed the pair gains
+read 5.2 to 12.0 at tt and 12.8 to 13.7 at ss, 85 C (``signoff sim`` on a
+patched copy).

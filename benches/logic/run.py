@@ -110,6 +110,8 @@ def kit_models():
 def sources(run, netlist, rtl=RTL):
     bench = BENCH / ("torgm_ctrl_tb.sv" if run.bench == "bench" else "torgm_ctrl_reset_tb.sv")
     files = [bench]
+    if not (BENCH / "torgm_ctrl_stimulus.svh").is_file():
+        raise BenchError(f"{run.name}: {BENCH / 'torgm_ctrl_stimulus.svh'} is missing")
     if run.bench == "bench":
         files.append(BENCH / "torgm_ctrl_model.sv")
     files += [netlist, *kit_models()] if run.gates else [rtl]
@@ -146,12 +148,12 @@ def simulate(run, folder, netlist=NETLIST, reset_clocks=None, rtl=RTL):
     # it ignores, so its messages stay in the build log unless the build fails.
     if run.simulator == "icarus":
         image = folder / f"{run.name}.vvp"
-        execute(["iverilog", "-g2012", "-s", run.top, "-o", image, *files],
+        execute(["iverilog", "-g2012", "-I", BENCH, "-s", run.top, "-o", image, *files],
                 build_log, BUILD_SECONDS, f"{run.name}: iverilog")
         execute(["vvp", "-n", image, *plusargs], log, RUN_SECONDS, f"{run.name}: vvp")
     else:
         model_folder = folder / f"{run.name}.verilator"
-        execute(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2",
+        execute(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2", f"-I{BENCH}",
                  "--timescale", "1ns/10ps", "--top-module", run.top,
                  "--Mdir", model_folder, "-o", run.name, *files],
                 build_log, BUILD_SECONDS, f"{run.name}: verilator")

@@ -44,35 +44,7 @@ module torgm_ctrl_reset_tb;
         end
     endtask
 
-    // check points at both clock edges
-    always @(posedge clk) begin
-        #1;
-        check("rising edge");
-    end
-
-    always @(negedge clk)
-        check("falling edge");
-
-    task automatic at_offset(input real offset);
-        @(posedge clk);
-        #(offset);
-    endtask
-
-    task automatic clocks(input int count);
-        repeat (count) @(posedge clk);
-    endtask
-
-    task automatic set_test_en(input logic value);
-        test_en = value;
-        #1;
-        check("test_en change");
-    endtask
-
-    task automatic set_code(input logic [2:0] value);
-        code = value;
-        #1;
-        check("code change");
-    endtask
+    `include "torgm_ctrl_stimulus.svh"
 
     // +reset_clocks=0 leaves test_en high from power-up, which must show
     // unknown outputs and so proves that the count sees them.

@@ -8,7 +8,8 @@ xbias ibias vbn vbp vbn_cmfb vbn_follower vdd 0 bias
 vref vref 0 0.7
 
 * node 1: C1 with its lead and wiring, and the common-mode sense
-* The sense loop is open here, so its output is held near its running value.
+* The sense loop is open here, so its output is held by a source. The
+* differential admittance of the sense gates does not depend on it.
 vn1p n1p 0 dc 0.7 ac 0.5
 vn1n n1n 0 dc 0.7 ac -0.5
 xnode1p n1p 0 node1_cap

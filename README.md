@@ -68,7 +68,7 @@ the curves and the long sweeps.
 The stretch row unit_gm_spread (sigma of one unit's gm over its array's
 mean, 40 samples at ss, -40 C) reads 0.603% against its 0.6% budget and
 gates nothing. All four planted faults are caught: the damping cell's
-outputs uncrossed (function_tt), a unit tail at half width in the layout
+outputs uncrossed (testmode), a unit tail at half width in the layout
 and the schematic (cutoff_c7), one dummy-pair gate on the wrong input (lvs
 of gm_array) and the thermometer decode one unit short (logic_bench).
 `signoff/pending`, which CI prints, holds no row.
