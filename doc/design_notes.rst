@@ -680,8 +680,8 @@ to 4.7 before, and the startup runs 8 to 10.5 against 5.9 to 6.7.
 The routed controller is the cause. Its 89 cells (22 port buffers, three
 clock buffers and a hold delay among them) are all transistors in the
 whole-circuit decks. A function run at tt alone took 541 s for 4,918 time
-points, about 110 ms a point, against 358 s with the Yosys netlist in the
-same run of the flow's checks. Loosening vntol and abstol tenfold left the
+points, about 110 ms a point. Run side by side on one core each, the
+routed netlist took 533 s and the Yosys netlist 358 s. Loosening vntol and abstol tenfold left the
 time at 549 s, and a 10 ns maximum step saved 8% but moved the rejection
 figure from 24.93 to 25.60 dB, so neither was taken.
 
