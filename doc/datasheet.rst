@@ -128,13 +128,14 @@ Results
 -------
 
 The table holds the figures of the full sign-off run that CI makes,
-``signoff run signoff/torgm.toml`` on a clean clone, over the five corners of the locked
-limits (tt at 1.20 V and 27 C; ss at 1.08 V with wcs passives at -40 C and
-85 C; ff at 1.32 V with bcs passives at 85 C and -40 C). "Extracted array"
-means that the four gm_array instances are the drawn array, extracted with
-capacitance by signoff, while bias, cmfb, follower and the controller are
-their schematics; "schematic" means schematics throughout; "model" marks
-figures of the Python model.
+``signoff run signoff/torgm.toml`` on a clean clone, over the five corners
+of the locked limits (tt at 1.20 V and 27 C; ss at 1.08 V with wcs
+passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
+-40 C). "Extracted array" means that the four gm_array instances are the
+drawn array, extracted with capacitance by signoff, while bias, cmfb and
+the followers are their schematics and the controller is the transistors
+of its routed netlist. "Schematic" means schematics throughout, and
+"model" marks figures of the Python model.
 
 .. list-table::
    :header-rows: 1
@@ -251,25 +252,25 @@ figures of the Python model.
    * - Controller bench mismatches (logic_bench)
      - 0
      - 0
-     - 
+     - one run
      - RTL in Icarus and Verilator, routed netlist in Icarus
      - met
    * - Unknown outputs after reset (logic_reset)
      - 0
      - 0
-     - 
+     - one run
      - RTL and routed netlist in Icarus
      - met
    * - Controller route and DRC violations after the stock flow
      - 0
      - 0
-     - 
+     - one run
      - routed layout
      - met
    * - Controller worst slack, slow and fast Liberty, 5% derate
      - at least 0 ns
      - 0.280 ns slow, 0.090 ns fast
-     - 
+     - one run
      - routed layout, extracted by OpenRCX
      - met
    * - Array transconductance ratio, gm_array alone (gm_ratio)

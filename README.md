@@ -59,10 +59,10 @@ the curves and the long sweeps.
 | Start-up to output common mode within 20 mV | at most 20 us | 11.2 us | ss, -40 C | extracted array | met |
 | Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 1.60% | ff, 85 C | model against extracted array | met |
 | Model cutoff against the schematic, every code | at most 5% | 1.55% | ff, 85 C | model against schematic | met |
-| Controller bench mismatches (logic_bench) | 0 | 0 | | RTL in Icarus and Verilator, routed netlist in Icarus | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL and routed netlist in Icarus | met |
-| Controller route and DRC violations after the stock flow | 0 | 0 | | routed layout | met |
-| Controller worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.280 ns slow, 0.090 ns fast | | routed layout, extracted by OpenRCX | met |
+| Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | one run | RTL and routed netlist in Icarus | met |
+| Controller route and DRC violations after the stock flow | 0 | 0 | one run | routed layout | met |
+| Controller worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.280 ns slow, 0.090 ns fast | one run | routed layout, extracted by OpenRCX | met |
 | Array transconductance ratio, gm_array alone (gm_ratio) | at most 5% | 0.021% | ss, -40 C | extracted array | met |
 
 The stretch row unit_gm_spread (sigma of one unit's gm over its array's
