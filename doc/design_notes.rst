@@ -689,4 +689,9 @@ The damping fault was judged on function_tt, one function run of about
 nine minutes after the spec check. It is now judged on the testmode row,
 about a minute a corner: with the damping cell uncrossed the pair gains
 read 5.2 to 12.0 at tt and 12.8 to 13.7 at ss, 85 C (``signoff sim`` on a
-patched copy).
+patched copy), and -13.8 to 16.7 over the five corners in the next CI run.
+That run took 2267 s: 1739 s for the spec check and 355 s for the faults,
+now bound by tail_half_width (the drawn array built and extracted again,
+then the ac bench at five corners). It is still over the 30 minutes aimed
+at, and the function, startup and mismatch benches, which hold the routed
+controller as transistors, are where more time would come from.

@@ -240,7 +240,9 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - The fault tail_half_width names cutoff_c7, and the model bench
        prints its own code-7 cutoff (model.fc_c7), which moves with it.
      - Fault tail_half_width in ``signoff run signoff/torgm.toml`` (its
-       cutoff_c7 row at the five corners). On a patched copy at
+       cutoff_c7 row at the five corners), caught in the clean-clone CI
+       run: fc_c7 1.09 MHz at ss_1p08V_85C, four corners of five below
+       3.0 MHz (3.77 MHz at ff_1p32V_m40C). On a patched copy at
        tt_1p20V_27C, ``signoff sim`` of the ac bench read fc_c7 = 1.84 MHz
        against the 3.0 MHz floor (3.95 MHz without the fault), and the
        model bench printed model.fc_c7 = 2.43 MHz (3.95 MHz without it)
