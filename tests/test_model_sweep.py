@@ -58,3 +58,11 @@ def test_table_fails_on_a_missing_run(tmp_path):
     (tmp_path / "spec" / "model_sweep" / "ff_1p08V_27C" / "command.log").unlink()
     with pytest.raises(SystemExit, match="missing"):
         model_sweep.write_table(tmp_path, tmp_path / "table.rst")
+
+
+def test_table_fails_on_a_garbled_figure(tmp_path):
+    fake_runs(tmp_path)
+    log = tmp_path / "spec" / "model_sweep" / "ss_1p20V_85C" / "command.log"
+    log.write_text(log.read_text().replace("q_c4 = 0.7040", "q_c4 = 0.70.40"))
+    with pytest.raises(SystemExit, match="q_c4"):
+        model_sweep.write_table(tmp_path, tmp_path / "table.rst")
