@@ -666,6 +666,23 @@ loops run out of range, which the array run with its load gates held at
 vbp does not see. The fault entry names cutoff_c7, which catches it at
 every corner.
 
+Controller through the stock flow
+---------------------------------
+Three faults met while the routed netlist replaced the Yosys one
+(doc/flow.rst has the flow itself):
+
+- OpenROAD names internal nets ``_09_`` and the like. Stripped to SPICE
+  node names, ``09`` and ``9`` read as the same number and ``00`` as
+  ground. finish_netlist.py now prefixes any name that starts with a digit.
+- The flow's own 6_final.v leaves out every physical-only cell, so antenna
+  diodes and decaps, which hold devices, would vanish from the decks.
+  flow/run.sh writes the netlist again from 6_final.odb with every
+  instance, and finish_netlist.py leaves out only the kit cells whose
+  subcircuits hold no device (the four fillers), counted in its header.
+- OpenROAD saves its report pictures through Qt, which wants a private
+  runtime folder and found none with an empty HOME. flow/run.sh points
+  XDG_RUNTIME_DIR at a folder inside build/flow.
+
 CI time with the routed controller
 ----------------------------------
 The first clean-clone CI with the model, the logic benches and the flow
@@ -681,8 +698,8 @@ The routed controller is the cause. Its 89 cells (22 port buffers, three
 clock buffers and a hold delay among them) are all transistors in the
 whole-circuit decks. A function run at tt alone took 541 s for 4,918 time
 points, about 110 ms a point. Run side by side on one core each, the
-routed netlist took 533 s and the Yosys netlist 358 s. Loosening vntol and abstol tenfold left the
-time at 549 s, and a 10 ns maximum step saved 8% but moved the rejection
+routed netlist took 533 s and the Yosys netlist 358 s. Loosening vntol
+and abstol tenfold left the time at 549 s, and a 10 ns maximum step saved 8% but moved the rejection
 figure from 24.93 to 25.60 dB, so neither was taken.
 
 The damping fault was judged on function_tt, one function run of about
