@@ -668,7 +668,7 @@ every corner.
 
 Controller through the stock flow
 ---------------------------------
-Three faults met while the routed netlist replaced the Yosys one
+Two faults met while the routed netlist replaced the Yosys one
 (doc/flow.rst has the flow itself):
 
 - OpenROAD names internal nets ``_09_`` and the like. Stripped to SPICE
@@ -679,9 +679,6 @@ Three faults met while the routed netlist replaced the Yosys one
   flow/run.sh writes the netlist again from 6_final.odb with every
   instance, and finish_netlist.py leaves out only the kit cells whose
   subcircuits hold no device (the four fillers), counted in its header.
-- OpenROAD saves its report pictures through Qt, which wants a private
-  runtime folder and found none with an empty HOME. flow/run.sh points
-  XDG_RUNTIME_DIR at a folder inside build/flow.
 
 CI time with the routed controller
 ----------------------------------
