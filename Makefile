@@ -63,9 +63,21 @@ array_png: build/gds/gm_array.gds
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
-# the filter at the typical corner, cutoff and Q at each code
+# the filter at one corner (typical unless CORNER is given), ending with the
+# ac bench's own table of cutoff and Q at each code
+FILTER_RUN = build/signoff/filter
+FILTER_TABLE = $(FILTER_RUN)/spec/ac/$(CORNER)/filter_table.txt
+
 filter: deps logic gds
-	$(SIGNOFF) sim signoff/torgm.toml ac --corner $(CORNER)
+	rm -f $(FILTER_TABLE)
+	$(SIGNOFF) sim signoff/torgm.toml ac --corner $(CORNER) --out $(FILTER_RUN)
+	@echo
+	@echo "Cutoff and Q at every code at $(CORNER), on the extracted gm_array, the routed"
+	@echo "controller and the other blocks' schematics"
+	@echo "Run: signoff sim signoff/torgm.toml ac --corner $(CORNER), in $(dir $(FILTER_TABLE))"
+	@awk 'NR == 1 { print; next } \
+	  NR == 2 { printf "%4s %11s %9s %9s %7s\n", $$1, $$2, $$3, $$4, $$5; next } \
+	  { printf "%4d %11.1f %9.4f %+9.2f %7.4f\n", $$1, $$2, $$3, $$4, $$5 }' $(FILTER_TABLE)
 
 # gm/ID tables of the kit's lv devices, for hand sizing
 gmid:

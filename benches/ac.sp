@@ -18,14 +18,20 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 * The cutoff is the -3 dB point against the code's own DC gain, and Q is
 * |H(f90)|/|H(0)| of node 2, where f90 is the frequency at -90 degrees.
 * The first Newton attempt from zero never converged on this circuit, so the
-* operating point starts with gmin stepping.
-.option noopiter
+* operating point starts with gmin stepping. KLU factors the matrix faster
+* than Sparse here and gives the same figures.
+.option noopiter klu
 .control
-save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n) v(vdd)
+save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n)
 * The code pins are switched with alter, which keeps the circuit loaded.
-op
-let vddv = v(vdd)
+let vddv = @vdd[dc]
 set vddval = $&vddv
+
+* cutoff table for make filter, beside the figures
+set table = "filter_table.txt"
+echo "ac bench at $temp C, $&vddv V" > $table
+echo "code target_mhz fc_mhz error_pct q" >> $table
+
 foreach c 0 1 2 3 4 5 6 7
   let bits = vector(3)
   let bits[0] = $c % 2
@@ -53,6 +59,11 @@ foreach c 0 1 2 3 4 5 6 7
   echo "fc_c$c = $&fcm"
   echo "q = $&q"
   echo "gain_db_c$c = $&h0"
+
+  let target = ($c + 1) * 0.5
+  let error_pct = (fcm / target - 1) * 100
+  echo "$c $&target $&fcm $&error_pct $&q" >> $table
+
   * differential response of the code, for the plots of make ac_sweep
   let phase_deg = 180 / pi * cph(v(outp) - v(outn))
   set wr_singlescale

@@ -27,9 +27,17 @@ vinj2 load2 cmfb2 dc 0 ac 0
 .option noopiter
 .control
 save v(cmfb1) v(load1) v(cmfb2) v(load2)
+* The code pins are switched with alter, as in the ac bench, rather than
+* with alterparam and reset, which read the whole netlist again.
+let vddv = @vdd[dc]
 foreach c 0 7
-  alterparam code = $c
-  reset
+  foreach b 0 1 2
+    if $c = 7
+      alter vcode$b dc = $&vddv
+    else
+      alter vcode$b dc = 0
+    end
+  end
   foreach node 1 2
     if $node = 1
       alter vinj1 ac = 1

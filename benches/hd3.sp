@@ -17,9 +17,9 @@ rten tens test_en 1k
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 
 * fit one period after 2 us of settling
-* ngspice's default reltol and a looser truncation check, as in the clocked
-* transient decks; the clock is held low here.
-.option reltol=1e-3 trtol=20
+* ngspice's default reltol and a looser truncation check, as in the other
+* transient decks, and KLU. The clock is held low here.
+.option reltol=1e-3 trtol=20 klu
 
 .control
 save v(outp) v(outn)

@@ -46,47 +46,53 @@ s2n xdut.n2n railv holdc 0 holdsw
 * (a uic run writes its first point after t = 0): from the start of the ramp
 * with all nodes at 0 V, or 0.4 us before the held nodes are let go, from
 * the operating point with them held.
-* ngspice's default reltol and a looser truncation check, as in the clocked
-* transient decks; the clock is held low here.
-.option reltol=1e-3 trtol=20
+* ngspice's default reltol and a looser truncation check, as in the other
+* transient decks, and KLU. The clock is held low here.
+.option reltol=1e-3 trtol=20 klu
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
 set wr_singlescale
 set wr_vecnames
+
+* Each run sets its sources with alter, which keeps the parsed circuit; an
+* alterparam and reset read the whole netlist again for every run.
+let supply = @vdd[pwl]
+let bias = @ib[pwl]
+let vddv = supply[3]
+let ibiasv = bias[3]
 foreach run 0 1 2 3 4 5
-  if $run = 0
-    alterparam code = 0
-    alterparam ramp = 1
-    alterparam hold = 0
+  if $run < 2
+    alter @vdd[pwl] = [ 0 0 10u $&vddv ]
+    alter @ib[pwl] = [ 0 0 10u $&ibiasv ]
+    alter @vhold[pwl] = [ 0 0 0.5u 0 0.51u 0 ]
+  else
+    alter @vdd[pwl] = [ 0 $&vddv 10u $&vddv ]
+    alter @ib[pwl] = [ 0 $&ibiasv 10u $&ibiasv ]
+    alter @vhold[pwl] = [ 0 1 0.5u 1 0.51u 0 ]
   end
-  if $run = 1
-    alterparam code = 7
+  if $run = 0 | $run = 2 | $run = 3
+    set codev = 0
+  else
+    set codev = $&vddv
   end
-  if $run = 2
-    alterparam code = 0
-    alterparam ramp = 0
-    alterparam hold = 1
-    alterparam rail = 0
+  alter vcode0 dc = $codev
+  alter vcode1 dc = $codev
+  alter vcode2 dc = $codev
+  if $run = 3 | $run = 5
+    alter vrail dc = $&vddv
+  else
+    alter vrail dc = 0
   end
-  if $run = 3
-    alterparam rail = 1
-  end
-  if $run = 4
-    alterparam code = 7
-    alterparam rail = 0
-  end
-  if $run = 5
-    alterparam rail = 1
-  end
-  reset
+
   * Keep the 20 ns step: at 50 and 100 ns the runs at -40 C stop with
   * "timestep too small", on the ramp as vdd passes 0.47 V and just after
-  * held nodes are let go.
+  * held nodes are let go. The held runs settle within 6.7 us and stop at
+  * 14 us, so one that has not settled by then fails the row.
   if $run < 2
     tran 5n 24u 0 20n uic
   else
-    tran 5n 24u 0 20n
+    tran 5n 14u 0 20n
   end
   let cmout = (v(outp) + v(outn)) / 2
   let cmin = (v(inp) + v(inn)) / 2

@@ -320,6 +320,25 @@ def test_tone_ignores_other_tone():
     assert signals.tone(time, signal, 1e6, 0, 50e-6)[0] == pytest.approx(0.3, rel=1e-4)
 
 
+def test_tone_with_other_tone_fitted_alongside():
+    # 2 us holds 16 periods of 8 MHz and 0.4 of 200 kHz
+    time = uneven_time(12e-6, 2e-9)
+    slow = 0.4 * np.sin(2 * np.pi * 200e3 * time + 0.3)
+    signal = 0.7 + slow + 0.01 * np.sin(2 * np.pi * 8e6 * time - 1.1)
+    amplitude, phase = signals.tone(time, signal, 8e6, 8e-6, 10e-6, [200e3])
+    assert amplitude == pytest.approx(0.01, rel=1e-4)
+    assert phase == pytest.approx(-1.1, abs=1e-3)
+    alone = signals.tone(time, signal, 8e6, 8e-6, 10e-6)[0]
+    assert abs(alone / 0.01 - 1) > 10 * abs(amplitude / 0.01 - 1)
+
+
+def test_tone_refuses_bad_other_frequency():
+    time = uneven_time(50e-6, 10e-9)
+    signal = np.sin(2 * np.pi * 200e3 * time)
+    with pytest.raises(signals.SignalError, match="positive"):
+        signals.tone(time, signal, 200e3, 10e-6, 40e-6, [0.0])
+
+
 @pytest.mark.parametrize("window, message", [
     ((10e-6, 14e-6), "under one period"),
     ((10e-6, 10e-6), "empty"),
@@ -419,6 +438,15 @@ def test_function_with_stop_tone_added(tmp_path):
     added_record(tmp_path / "function.txt", -6.0, -30.0)
     result = figures(run("function", "function.txt", "--input", "vin", "--output", "vout",
                          "--pass", PASS_FREQ, 10e-6, 20e-6, "--stop", STOP_FREQ, 25e-6, 30e-6,
+                         folder=tmp_path))
+    assert result[0][1] == pytest.approx(-6.0, abs=0.05)
+    assert result[1][1] == pytest.approx(24.0, abs=0.05)
+
+
+def test_function_with_stop_window_under_a_pass_period(tmp_path):
+    added_record(tmp_path / "function.txt", -6.0, -30.0)
+    result = figures(run("function", "function.txt", "--input", "vin", "--output", "vout",
+                         "--pass", PASS_FREQ, 10e-6, 20e-6, "--stop", STOP_FREQ, 22e-6, 24e-6,
                          folder=tmp_path))
     assert result[0][1] == pytest.approx(-6.0, abs=0.05)
     assert result[1][1] == pytest.approx(24.0, abs=0.05)

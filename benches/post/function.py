@@ -6,11 +6,16 @@ import math
 import signals
 
 
-def gain_db(time, source, output, name, freq, start, stop):
-    drive = signals.fit(time, source, freq, 1, start, stop)
+def gain_db(time, source, output, name, freq, start, stop, other):
+    """Gain at freq over [start, stop], with the other tone fitted alongside.
+
+    The other tone need not run whole periods in the window: the stop
+    window is shorter than one period of the pass tone that it still holds.
+    """
+    drive = signals.fit(time, source, freq, 1, start, stop, [other])
     signals.check_tone(drive, name, freq, start, stop)
     amplitude = drive.amplitudes[0]
-    response, _ = signals.tone(time, output, freq, start, stop)
+    response, _ = signals.tone(time, output, freq, start, stop, [other])
     if response <= 0:
         raise signals.SignalError(f"no {freq:g} Hz tone at the output")
     return 20 * math.log10(response / amplitude)
@@ -18,8 +23,9 @@ def gain_db(time, source, output, name, freq, start, stop):
 
 def measure(arguments):
     time, (source, output) = signals.load(arguments.file, arguments.input, arguments.output)
-    passband = gain_db(time, source, output, arguments.input, *arguments.passband)
-    stopband = gain_db(time, source, output, arguments.input, *arguments.stopband)
+    pass_freq, stop_freq = arguments.passband[0], arguments.stopband[0]
+    passband = gain_db(time, source, output, arguments.input, *arguments.passband, stop_freq)
+    stopband = gain_db(time, source, output, arguments.input, *arguments.stopband, pass_freq)
     return [
         ("passband_gain_db", passband),
         ("stopband_rejection_db", passband - stopband),

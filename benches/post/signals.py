@@ -148,13 +148,14 @@ def _positive(value, what):
 
 # Measures
 
-def fit(t, v, freq, count, t0, t1):
+def fit(t, v, freq, count, t0, t1, others=()):
     """Least-squares fit of an offset and harmonics 1..count of freq over [t0, t1].
 
     Each harmonic k is amplitude * sin(2 pi k freq t + phase), with t the
     record's own time, and the residual is the rms of what the fit leaves.
-    The window should hold whole periods, so that anything not fitted
-    averages out.
+    Tones at the frequencies in others are fitted alongside and not
+    returned. The window should hold whole periods of freq, and of any tone
+    present that is not in others, so that what is not fitted averages out.
     """
     t, v = _trace(t, v)
     _positive(freq, "frequency")
@@ -170,7 +171,9 @@ def fit(t, v, freq, count, t0, t1):
     first = max(np.searchsorted(t, t0, side="right") - 1, 0)
     last = min(np.searchsorted(t, t1, side="left"), t.size - 1)
     largest = np.diff(t[first:last + 1]).max()
-    top = count * freq
+    for other in others:
+        _positive(other, "frequency")
+    top = max([count * freq, *others])
     if largest > 1 / (8 * top):
         raise SignalError(f"record is too coarse for {top:g} Hz (a step of {largest:g} s)")
 
@@ -184,14 +187,14 @@ def fit(t, v, freq, count, t0, t1):
     weights = np.sqrt(np.diff(edges))
 
     basis = [np.ones(times.size)]
-    for harmonic in range(1, count + 1):
-        angle = 2 * np.pi * harmonic * freq * times
+    for tone_freq in [harmonic * freq for harmonic in range(1, count + 1)] + list(others):
+        angle = 2 * np.pi * tone_freq * times
         basis += [np.sin(angle), np.cos(angle)]
     basis = np.column_stack(basis)
     coefficients = np.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)[0]
 
-    sines = coefficients[1::2]
-    cosines = coefficients[2::2]
+    sines = coefficients[1:2 * count:2]
+    cosines = coefficients[2:2 * count + 1:2]
     residual = (samples - basis @ coefficients) * weights
     return Fit(
         offset=float(coefficients[0]),
@@ -213,9 +216,9 @@ def check_tone(result, name, freq, t0, t1):
         raise SignalError(f"{name} holds no {freq:g} Hz tone in [{t0:g}, {t1:g}] s")
 
 
-def tone(t, v, freq, t0, t1):
+def tone(t, v, freq, t0, t1, others=()):
     """Amplitude and phase (rad, of a sine at t = 0) of the tone at freq over [t0, t1]."""
-    result = fit(t, v, freq, 1, t0, t1)
+    result = fit(t, v, freq, 1, t0, t1, others)
     return float(result.amplitudes[0]), float(result.phases[0])
 
 

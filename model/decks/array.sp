@@ -29,9 +29,17 @@ rholdn holdn outn 100 noisy=0
 
 .control
 echo "r_hold = 100"
+* The enables are switched with alter rather than alterparam and reset,
+* which would read the whole netlist again for every code.
+let vddv = @vdd[dc]
 foreach c 0 1 2 3 4 5 6 7
-  alterparam code = $c
-  reset
+  foreach k 0 1 2 3 4 5 6 7
+    if $k <= $c
+      alter ven$k dc = $&vddv
+    else
+      alter ven$k dc = 0
+    end
+  end
 
   * output noise across the hold resistors, first, so that its plot is
   * noise1 once the last code's plots are gone

@@ -17,13 +17,12 @@ rten tens test_en 1k
 
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 
-* as in the ac bench: gmin stepping first, code pins switched with alter
-.option noopiter
+* as in the ac bench: gmin stepping first, KLU, code pins switched with alter
+.option noopiter klu
 .control
 set wr_singlescale
-save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n) v(vdd)
-op
-let vddv = v(vdd)
+save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n)
+let vddv = @vdd[dc]
 set vddval = $&vddv
 foreach c 0 1 2 3 4 5 6 7
   let bits = vector(3)
