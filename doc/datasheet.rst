@@ -135,7 +135,12 @@ passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
 drawn array, extracted with capacitance by signoff, while bias, cmfb and
 the followers are their schematics and the controller is the transistors
 of its routed netlist. "Schematic" means schematics throughout, and
-"model" marks figures of the Python model.
+"model" marks figures of the Python model. The figures are from the
+clean-clone CI of the revision that cut the bench times (design notes, CI
+back within 30 minutes). The whole-circuit decks hold the clock pin low,
+where the controller's flops are in reset and its decode sets the units,
+except the supply bench, which runs it with the 8 MHz clock, and the
+testmode bench, which clocks a co-simulated controller.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +160,7 @@ of its routed netlist. "Schematic" means schematics throughout, and
      - met
    * - Rejection of 8 MHz against 200 kHz, code 3 (function)
      - at least 18 dB
-     - 22.5 dB
+     - 22.7 dB
      - ff, -40 C
      - extracted array
      - met

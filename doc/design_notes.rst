@@ -709,3 +709,123 @@ now bound by tail_half_width (the drawn array built and extracted again,
 then the ac bench at five corners). It is still over the 30 minutes aimed
 at, and the function, startup and mismatch benches, which hold the routed
 controller as transistors, are where more time would come from.
+
+CI back within 30 minutes
+-------------------------
+The clean-clone CI runs of the previous revision took 2,405 to 2,472 s on
+eight cores, and the start-up calibration will add about 45 CPU minutes of
+benches. The spec check therefore had to come down to about 105 CPU
+minutes, without dropping a figure, skipping a bench at a corner or
+loosening a tolerance.
+
+We first tried to seed each code's operating point from the one before it.
+ngspice starts every operating point afresh: a second ``op`` of the
+unchanged circuit took the same 558 Newton iterations as the first, even
+with the first one's solution in place. A ``.nodeset`` on all 755 nodes,
+written from the converged point of code 0 at ss_1p08V_85C, brought the
+same code to 5 iterations, but code 1 still took 456, as many as from
+zero, and so did nodesets on the 355 analog nodes alone or on the 16 bias
+and signal nodes, with the direct attempt allowed 1,000 iterations or not.
+Only the code's own solution helps, and ngspice reads nodesets only when it
+parses the netlist, which costs about 9 s, more than the operating point it
+saves. Other gmin factors (30 to 1000), itl2 of 100 to 400, fixed spice3
+gmin steps, source stepping, rshunt, gshunt and a looser reltol took the
+same number of iterations or up to 2.8 times more. The operating points
+stay, and these changes were taken instead:
+
+- KLU instead of Sparse 1.3 in the ac, mismatch, function, hd3 and startup
+  decks and the model's filter deck. The routed controller's 792
+  transistors, next to 1,154 in the analog blocks, bring their PSP internal
+  nodes into the matrix, and Sparse's factor time in a function run at tt
+  grew from 3.9 s without them to 35 s with them. Every figure of these
+  benches reads the same with KLU to the printed digit. The supply bench,
+  whose clock runs, took over ten minutes with KLU against about three
+  with Sparse (we did not find out why), and testmode and cmfb gained
+  nothing (69 s against 58 to 68 s, and 40 to 59 s against 44 to 56 s a
+  run), so those three keep Sparse.
+- One operating point fewer in each AC deck. The ac deck and the model's
+  filter deck read vdd from its source (``@vdd[dc]``) instead of from an
+  operating point, and the mismatch deck reads the code-0 offset from the
+  operating point that code 0's AC run keeps (``.option keepopinfo``).
+- The function bench holds the clock pin low. In normal mode every flop of
+  the controller is held in reset by test_en and the enables are the
+  decode of the code pins, so the only cells that the clock moved were
+  those on the clock net: the clock port buffer, the three clock buffers
+  and the clock pins of the eleven flops. Their edges doubled the time
+  points, 4,918 against 2,609 at tt. Held low, the controller still costs
+  most of each point: with Sparse, the same 2,609 points took 212 s with
+  it and 73 s with its enables driven by ideal sources instead (a run for
+  this note only). The
+  supply bench now names the controller in signoff/torgm.toml, because it
+  runs the routed netlist with the clock and its current is in idd_ua.
+- The function record ends at 10 us instead of 13 us. Its 8 MHz window (8
+  to 10 us) holds under half a period of the 200 kHz tone, so the fit takes
+  that tone alongside the 8 MHz one (benches/post/signals.py, ``others``).
+- The startup bench's four held-node runs stop at 14 us instead of 24 us.
+  They settle within 6.7 us at every corner (ff_1p32V_m40C, code 0 held at
+  vdd), and a run still outside the band at its end fails the row. The two
+  supply ramps keep 24 us, so they can show any settling up to the 20 us
+  limit.
+- The startup, cmfb and model array decks switch their sources with
+  ``alter`` instead of ``alterparam`` and ``reset``, which parsed the whole
+  netlist again for every run or code.
+
+signoff's help does not say in which order it starts the runs. In every
+run here it took the benches in the order of their first rows, the locked
+file's rows first: function, ac, mismatch, hd3 and so on, with startup and
+the model after the 40 mismatch samples. That order is the lock's, so the
+long runs were shortened instead of moved.
+
+Figures before and after, from the two full sign-off runs named below: at
+ss_1p08V_m40C, where every changed bench is slowest (ac ties with
+ff_1p32V_m40C), and at the other four corners too, the ac, hd3, cmfb,
+startup and model figures are the same to the printed digit, and so are
+the 40 mismatch samples' offsets. Their ratio errors moved by at most
+1.4e-4 percentage points against the 5% limit. The
+passband gain did not move (-0.2694 dB), and the 8 MHz rejection rose by
+0.12 dB there, and by 0.14 dB at ff_1p32V_m40C (22.53 to 22.67 dB), its
+worst corner, against a margin of 4.5 dB.
+
+The table gives each bench's CPU time a run, the span of its run folders,
+in the spec check of two full sign-off runs: before, ``signoff run
+signoff/torgm.toml`` of 7aea12c on this machine, with up to four hand-run
+decks beside it in its first 20 minutes; after, the clean-clone
+``.ci/run`` of 0f8cf61. Times are means over the corners or samples, in
+seconds.
+
+=========  ====  ======  =====
+Bench      Runs  Before  After
+=========  ====  ======  =====
+function   5     616     101
+startup    5     502     251
+model      5     171     128
+mismatch   40    106     64
+ac         5     98      59
+testmode   5     62      61
+hd3        5     54      38
+cmfb       5     48      38
+supply     1     189     195
+unit       40    3.9     4.0
+noise      1     11      10
+logic      1     12      10
+flow       1     9       6
+follower   5     0.4     0.4
+=========  ====  ======  =====
+
+============================================  ==========  ==========
+Full run                                      Before      After
+============================================  ==========  ==========
+CPU sum of the spec check                     12,362 s    6,308 s
+Spec check wall time                          1,700 s     830 s
+Packing (CPU sum over eight cores' time)      0.91        0.95
+Planted faults                                240 s       264 s
+CI wall time (``.ci/run``)                    2,405 to    1,212 s
+                                              2,472 s
+============================================  ==========  ==========
+
+The CI wall time before is that of the previous revision's clean-clone
+runs (section above); the run of 7aea12c here was the sign-off alone and
+took 1,941 s. The spec check now holds 105 CPU minutes in 830 s. Its
+tail is the long runs that the order puts last: the startup runs start
+after the mismatch samples, at about 500 s, and take 244 to 269 s, and the
+last model run ends the check at 830 s.

@@ -7,7 +7,9 @@ they could show with a worked case. The first cut was then read in the same
 way, with its CI and some benches run under extra corners (rows V1 to V8),
 and the changed plan for the corners, the drawn array, the model and the
 logic went to one more reviewer who looked for faults between the parts
-(rows C1 to C5). The table keeps each finding, the fix and the run that
+(rows C1 to C5). Of the review of the start-up calibration's plan, the
+table holds K4, the CPU budget; K1 to K3 and K5 bear on blocks that are
+not built yet. The table keeps each finding, the fix and the run that
 covers it.
 
 Unless a row says otherwise, figures are from the full sign-off run
@@ -263,3 +265,20 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        two low cycles through test entry and the whole sequence. Started
        without the low cycles it counts 8800 unknown bits on the RTL, a
        case in tests/test_logic_bench.py.
+   * - K4
+     - The CPU budget assumed a packing that the runs don't reach: the
+       spec check's 12,400 CPU seconds took about 2,440 s of CI on eight
+       cores, so 30 minutes holds about 150 CPU minutes, and the
+       calibration's 45 left the benches about 100 over.
+     - Medium (landing)
+     - KLU in the whole-circuit AC and quiet transient decks, one
+       operating point fewer in each AC deck, the function bench's clock
+       held low (the supply bench runs the controller with it) and its
+       record cut to 10 us with a two-tone fit, the held startup runs
+       stopped at 14 us, and ``alter`` in place of ``alterparam`` and
+       ``reset`` (design notes, CI back within 30 minutes). Seeding the
+       operating points from the previous code was tried and does not
+       converge.
+     - .ci/run on a clean clone of 0f8cf61: 1,212 s on eight cores,
+       against 2,405 to 2,472 s before, with the spec check at 6,308 CPU
+       seconds (105 CPU minutes) in 830 s, every row met as before.

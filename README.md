@@ -30,20 +30,24 @@ capacitance through a switched dummy pair.
 ## Results
 
 Figures from the full sign-off run `signoff run signoff/torgm.toml` that CI
-makes, on a clean clone of the commit that added the model, the logic
-benches and the flow, over the five corners of the locked limits: tt (1.20
-V, 27 C), ss at 1.08 V with wcs passives at -40 C and at 85 C, and ff at
-1.32 V with bcs passives at 85 C and at -40 C. Every whole-circuit row runs
-on the drawn unit array, extracted by `signoff` in all four cells, with the
-other blocks as their schematics and the controller as the transistors of
-its routed netlist ("extracted array" below). The follower rows run the
-follower's schematic alone. doc/datasheet.rst carries the same table with
-the curves and the long sweeps.
+makes, on a clean clone of the commit that cut the bench times to fit CI
+(doc/design_notes.rst, CI back within 30 minutes), over the five corners of
+the locked limits: tt (1.20 V, 27 C), ss at 1.08 V with wcs passives at -40
+C and at 85 C, and ff at 1.32 V with bcs passives at 85 C and at -40 C.
+Every whole-circuit row runs on the drawn unit array, extracted by `signoff`
+in all four cells, with the other blocks as their schematics and the
+controller as the transistors of its routed netlist ("extracted array"
+below). The whole-circuit decks hold the clock pin low, where the
+controller's flops are in reset and its decode sets the units, except the
+supply bench, which runs it with the 8 MHz clock, and the testmode bench,
+which clocks a co-simulated controller. The follower rows run the follower's
+schematic alone. doc/datasheet.rst carries the same table with the curves
+and the long sweeps.
 
 | Row | Limit | Worst figure | Corner of the worst | Netlist | Status |
 |---|---|---|---|---|---|
 | Passband gain, code 3, 200 kHz (function_tt) | -0.5 to 0.5 dB | -0.27 dB | tt | extracted array | met |
-| Rejection of 8 MHz against 200 kHz, code 3 (function) | at least 18 dB | 22.5 dB | ff, -40 C | extracted array | met |
+| Rejection of 8 MHz against 200 kHz, code 3 (function) | at least 18 dB | 22.7 dB | ff, -40 C | extracted array | met |
 | Cutoff, code 0 | 0.375 to 0.625 MHz | 0.402 MHz (0.578 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Cutoff, code 7 | 3.0 to 5.0 MHz | 3.196 MHz (4.694 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Q, every code | 0.601 to 0.813 | 0.738 (least 0.677) | ff, -40 C | extracted array | met |
@@ -90,11 +94,14 @@ Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under
 `$PDK_ROOT`, GNU make and Python 3; the two
 commands below install the Python packages they use.
 
-    make filter    # the filter at the typical corner: cutoff and Q at each code
+    make filter    # the ac bench at the typical corner (CORNER=... for another),
+                   # ending with a table of target and measured cutoff, error and Q
+                   # at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check`. Longer runs stay outside CI and record their
-results in doc/:
+`.ci/run` calls `make check` and prints its wall time: 1212 s on eight cores
+for a clean clone, of which the sign-off's spec check took 830 s and 105 CPU
+minutes. Longer runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
