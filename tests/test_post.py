@@ -434,19 +434,12 @@ def test_function_options_in_any_order(tmp_path):
     assert result[1][1] == pytest.approx(24.0, abs=0.05)
 
 
-def test_function_with_stop_tone_added(tmp_path):
+@pytest.mark.parametrize("stop_window", [(25e-6, 30e-6), (22e-6, 24e-6)],
+                         ids=["whole pass period", "under a pass period"])
+def test_function_with_stop_tone_added(tmp_path, stop_window):
     added_record(tmp_path / "function.txt", -6.0, -30.0)
     result = figures(run("function", "function.txt", "--input", "vin", "--output", "vout",
-                         "--pass", PASS_FREQ, 10e-6, 20e-6, "--stop", STOP_FREQ, 25e-6, 30e-6,
-                         folder=tmp_path))
-    assert result[0][1] == pytest.approx(-6.0, abs=0.05)
-    assert result[1][1] == pytest.approx(24.0, abs=0.05)
-
-
-def test_function_with_stop_window_under_a_pass_period(tmp_path):
-    added_record(tmp_path / "function.txt", -6.0, -30.0)
-    result = figures(run("function", "function.txt", "--input", "vin", "--output", "vout",
-                         "--pass", PASS_FREQ, 10e-6, 20e-6, "--stop", STOP_FREQ, 22e-6, 24e-6,
+                         "--pass", PASS_FREQ, 10e-6, 20e-6, "--stop", STOP_FREQ, *stop_window,
                          folder=tmp_path))
     assert result[0][1] == pytest.approx(-6.0, abs=0.05)
     assert result[1][1] == pytest.approx(24.0, abs=0.05)
