@@ -829,3 +829,14 @@ took 1,941 s. The spec check now holds 105 CPU minutes in 830 s. Its
 tail is the long runs that the order puts last: the startup runs start
 after the mismatch samples, at about 500 s, and take 244 to 269 s, and the
 last model run ends the check at 830 s.
+
+A second clean-clone ``.ci/run``, of 1d493f0 (the same benches, with two
+tests folded into one), took 1,377 s, with the spec check at 6,979 CPU
+seconds (116 CPU minutes) in 933 s. Nothing else ran on the machine, yet
+the benches that run after the mismatch samples took 19 to 34% longer than
+in the first (startup 317 s a run, model 171 s), so the CPU sum spreads by
+about a tenth from one run to the next. With the calibration's 45 CPU
+minutes on top, the spec check would take about 1,190 s after the first
+run's benches and 1,270 s after the second's at this packing, and CI about
+1,600 and 1,700 s. That fits the 1,800 s, but with little room, so the
+calibration's benches must keep to their budget.

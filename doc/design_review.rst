@@ -281,4 +281,6 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        converge.
      - .ci/run on a clean clone of 0f8cf61: 1,212 s on eight cores,
        against 2,405 to 2,472 s before, with the spec check at 6,308 CPU
-       seconds (105 CPU minutes) in 830 s, every row met as before.
+       seconds (105 CPU minutes) in 830 s, every row met as before. A
+       second clean-clone run, of 1d493f0, took 1,377 s, its spec check
+       6,979 CPU seconds (116 CPU minutes) in 933 s.

@@ -99,9 +99,9 @@ commands below install the Python packages they use.
                    # at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check` and prints its wall time: 1212 s on eight cores
-for a clean clone, of which the sign-off's spec check took 830 s and 105 CPU
-minutes. Longer runs stay outside CI and record their results in doc/:
+`.ci/run` calls `make check` and prints its wall time: 1212 and 1377 s on
+eight cores in two clean-clone runs, of which the sign-off's spec check took
+830 and 933 s (105 and 116 CPU minutes). Longer runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
