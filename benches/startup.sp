@@ -1,11 +1,11 @@
 startup bench: output common mode after a supply ramp, and after each integrating node starts from a rail
-.param code=0 ramp=1 rail=0 hold=0
 .include ../circuit/biquad.spice
 .include ../circuit/torgm.spice
 
-* supply and PTAT current ramp together over 10 us when ramp = 1
-vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
-ib vdd ibias pwl(0 {ibias*(1-ramp)} 10u {ibias})
+* supply and PTAT current, ramped together over 10 us in the first two runs
+* and steady in the others (set by the control section)
+vdd vdd 0 pwl(0 0 10u {vdd})
+ib vdd ibias pwl(0 0 10u {ibias})
 * the PTAT source's 10 MOhm output resistance, and the pin's pad and wiring
 rbias ibias 0 10meg
 cbias ibias 0 1p
@@ -14,9 +14,9 @@ cbias ibias 0 1p
 * enables are decoded from the code pins alone
 vclk clks 0 0
 rclk clks clk 100
-vcode0 c0s 0 {vdd*(code-2*floor(code/2))}
-vcode1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 c2s 0 {vdd*floor(code/4)}
+vcode0 c0s 0 0
+vcode1 c1s 0 0
+vcode2 c2s 0 0
 rcode0 c0s code0 1k
 rcode1 c1s code1 1k
 rcode2 c2s code2 1k
@@ -32,10 +32,10 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* With hold = 1 the bench's switches pin all four integrating nodes to the
-* rail (vss for rail = 0, vdd for rail = 1) until 0.5 us, then let go.
-vrail railv 0 {vdd*rail}
-vhold holdc 0 pwl(0 {hold} 0.5u {hold} 0.51u 0)
+* In the held runs the bench's switches pin all four integrating nodes to
+* the rail (vss or vdd, as vrail is set) until 0.5 us, then let go.
+vrail railv 0 0
+vhold holdc 0 pwl(0 0 0.5u 0 0.51u 0)
 .model holdsw sw vt=0.5 vh=0.1 ron=100 roff=1e12
 s1p xdut.xcore.n1p railv holdc 0 holdsw
 s1n xdut.xcore.n1n railv holdc 0 holdsw
