@@ -830,13 +830,15 @@ tail is the long runs that the order puts last: the startup runs start
 after the mismatch samples, at about 500 s, and take 244 to 269 s, and the
 last model run ends the check at 830 s.
 
-A second clean-clone ``.ci/run``, of 1d493f0 (the same benches, with two
-tests folded into one), took 1,377 s, with the spec check at 6,979 CPU
-seconds (116 CPU minutes) in 933 s. Nothing else ran on the machine, yet
-the benches that run after the mismatch samples took 19 to 34% longer than
-in the first (startup 317 s a run, model 171 s), so the CPU sum spreads by
-about a tenth from one run to the next. With the calibration's 45 CPU
-minutes on top, the spec check would take about 1,190 s after the first
-run's benches and 1,270 s after the second's at this packing, and CI about
-1,600 and 1,700 s. That fits the 1,800 s, but with little room, so the
-calibration's benches must keep to their budget.
+Two more clean-clone ``.ci/run`` runs used the same benches: 1d493f0 (two
+tests folded into one) took 1,377 s, with the spec check at 6,979 CPU
+seconds (116 CPU minutes) in 933 s, and 41b0786 (the startup deck's unused
+parameters dropped, same figures) took 1,424 s, with 7,649 CPU seconds
+(127 CPU minutes) in 1,013 s. Nothing else ran on the machine. In the third
+run every bench took about a fifth longer than in the first, the unchanged
+function and mismatch benches too, so the spread comes from the machine's
+speed from one run to the next, not from the benches. With the
+calibration's 45 CPU minutes on top, the spec check would take about 1,190
+s at the first run's speed and 1,360 s at the third's, and CI about 1,600
+and 1,770 s. That fits the 1,800 s only just at the slower speed, so the
+calibration's benches must bring their own savings.

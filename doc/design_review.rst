@@ -281,6 +281,8 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        converge.
      - .ci/run on a clean clone of 0f8cf61: 1,212 s on eight cores,
        against 2,405 to 2,472 s before, with the spec check at 6,308 CPU
-       seconds (105 CPU minutes) in 830 s, every row met as before. A
-       second clean-clone run, of 1d493f0, took 1,377 s, its spec check
-       6,979 CPU seconds (116 CPU minutes) in 933 s.
+       seconds (105 CPU minutes) in 830 s, every row met as before. Two
+       later clean-clone runs of the same benches, on a slower machine,
+       took 1,377 s (1d493f0) and 1,424 s (41b0786), their spec checks
+       116 and 127 CPU minutes. With the calibration's 45 CPU minutes the
+       slower speed leaves CI only just inside 1,800 s.

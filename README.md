@@ -99,9 +99,10 @@ commands below install the Python packages they use.
                    # at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check` and prints its wall time: 1212 and 1377 s on
-eight cores in two clean-clone runs, of which the sign-off's spec check took
-830 and 933 s (105 and 116 CPU minutes). Longer runs stay outside CI and record their results in doc/:
+`.ci/run` calls `make check` and prints its wall time: 1212 to 1424 s on
+eight cores in three clean-clone runs of the same benches, of which the
+sign-off's spec check took 830 to 1013 s (105 to 127 CPU minutes; the
+design notes, CI back within 30 minutes, name the runs). Longer runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
