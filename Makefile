@@ -12,9 +12,9 @@ export TMPDIR ?= /tmp
 all: logic
 
 # controller through the stock OpenROAD flow, its routed netlist finished as
-# a SPICE subcircuit, and the testmode deck's co-simulated controller with
-# the top that runs it
-logic: build/torgm_ctrl.spice build/torgm_ctrl_cosim.vvp build/torgm_testmode.spice
+# a SPICE subcircuit, the co-simulated controller with the top that runs it
+# (testmode and calibration decks), and the top with its trim on ports
+logic: build/torgm_ctrl.spice build/torgm_ctrl_cosim.vvp build/torgm_cosim.spice build/torgm_trimmed.spice
 
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 ROUTED = build/flow/torgm_ctrl_routed.v
@@ -38,9 +38,9 @@ build/torgm_ctrl_cosim.vvp: benches/torgm_ctrl_cosim.v $(ROUTED)
 	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
 	  2> build/torgm_ctrl_cosim.log || { cat build/torgm_ctrl_cosim.log; rm -f $@; exit 1; }
 
-build/torgm_testmode.spice: circuit/torgm.spice scripts/testmode_top.py
+build/torgm_cosim.spice build/torgm_trimmed.spice: build/torgm_%.spice: circuit/torgm.spice scripts/bench_tops.py
 	mkdir -p build
-	$(PYTHON) scripts/testmode_top.py circuit/torgm.spice -o $@
+	$(PYTHON) scripts/bench_tops.py $* circuit/torgm.spice -o $@
 
 # controller benches in Icarus and Verilator, on the RTL and on LOGIC_NETLIST
 LOGIC_NETLIST ?= $(ROUTED)

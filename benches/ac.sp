@@ -12,8 +12,10 @@ rsn sn inn 1k
 
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * The cutoff is the -3 dB point against the code's own DC gain, and Q is
 * |H(f90)|/|H(0)| of node 2, where f90 is the frequency at -90 degrees.

@@ -6,7 +6,8 @@ array bench: the drawn array's transconductance at every code against code 7's
 
 * bias from the product's bias block, fed by the PTAT current
 ib vdd ibias dc {ibias}
-xbias ibias vbn vbp vbn_cmfb vbnf vdd 0 bias
+* bias at the trim's reset code 12 (01100), outside calibration
+xbias ibias 0 0 vdd vdd 0 0 vbn vbp vbn_cmfb vbnf vdd 0 bias
 vdd vdd 0 {vdd}
 
 * array under test

@@ -9,12 +9,17 @@ rsp sp inp 1k
 rsn sn inn 1k
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
 * the top level rebuilt from its blocks, each common-mode loop opened by a
 * series injection between the cmfb output and the loads it drives
-xctrl clk test_en code0 code1 code2 pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7 vdd 0 torgm_ctrl
-xbias ibias vbn vbp vbn_cmfb vbnf vdd 0 bias
-xcore inp inn n2p n2n vbn vbp vbn_cmfb pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7 cmfb1 load1 cmfb2 load2 vdd 0 biquad
+xctrl clk test_en cal_en code0 code1 code2 decision ie0 ie1 ie2 ie3 ie4 ie5 ie6 ie7 pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7
++ cal_enable stim_p stim_n strobe trim0 trim1 trim2 trim3 trim4 cal_done vdd 0 torgm_ctrl
+xbias ibias trim0 trim1 trim2 trim3 trim4 cal_enable vbn vbp vbn_cmfb vbnf vdd 0 bias
+xcore inp inn n2p n2n vbn vbp vbn_cmfb ie0 ie1 ie2 ie3 ie4 ie5 ie6 ie7 pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7
++ cal_enable stim_p stim_n cmfb1 load1 cmfb2 load2 vdd 0 biquad
+xcmp n2p n2n strobe decision vdd 0 comparator
 xfolp n2p outp outp vbnf vdd 0 follower
 xfoln n2n outn outn vbnf vdd 0 follower
 vinj1 load1 cmfb1 dc 0 ac 0

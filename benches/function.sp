@@ -17,8 +17,10 @@ rsn sn inn 1k
 
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * The clock pin is held low. In normal mode every flop of the controller is
 * held in reset and the enables come from the code pins through its decode,

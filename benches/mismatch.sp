@@ -10,8 +10,10 @@ rsp sp inp 1k
 rsn sn inn 1k
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * Each code's cutoff over the code-7 cutoff against (code+1)/8, and the
 * offset at code 0 with both inputs at 0.7 V, read from the operating point

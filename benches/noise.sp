@@ -11,8 +11,10 @@ rsn sn inn 1k
 
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * The clock is held low: ngspice has no periodic noise analysis, so this is
 * the estimate of the filter with static logic. The 1 kOhm source

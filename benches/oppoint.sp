@@ -1,8 +1,9 @@
 oppoint bench: saturation margins and bias-switch poles at input common modes and swings
-.param clocked=0 code=7 cm=0.7 diff=0
+.param clocked=0 code=7 cm=0.7 diff=0 trim=12
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_trimmed.spice
 .include torgm_env.spice
+.include trim_pins.spice
 
 * common mode and differential DC offsets of the input move both nodes
 vsp sp 0 {cm + diff/2}
@@ -11,8 +12,14 @@ rsp sp inp 1k
 rsn sn inn 1k
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+* The top is circuit/torgm.spice with the bias trim on ports, so that the
+* review can run the largest trim code (--at trim=31); the default is the
+* reset code that the controller gives outside calibration.
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done
++ forced_trim0 forced_trim1 forced_trim2 forced_trim3 forced_trim4 vdd 0 torgm_trimmed
 
 * Four points at codes 0 and 7: input common mode at 0.65 and 0.75 V, and
 * +-100 mV differential at 0.7 V, so each side of both nodes moves by 50 mV.

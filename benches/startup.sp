@@ -22,13 +22,15 @@ rcode1 c1s code1 1k
 rcode2 c2s code2 1k
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
 vsp sp 0 dc 0.7
 vsn sn 0 dc 0.7
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 cloadp outp 0 5p
 cloadn outn 0 5p
 

@@ -11,9 +11,11 @@ rsn sn inn 1k
 
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
 vmeter vdd vddi 0
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vddi 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vddi 0 torgm
 
 * The supply source also feeds the bench's bias current, so the current is
 * taken at the circuit's own pin through a 0 V meter.

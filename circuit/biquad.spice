@@ -1,9 +1,14 @@
 * biquad: Gm-C biquad core, four programmable cells on two integrating nodes
 * Signs are crossings of the output wires: q and g2 are crossed, in and g1 straight.
-.subckt biquad inp inn outp outn vbn vbp vbn_cmfb pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7 cmfb1 load1 cmfb2 load2 vdd vss
+.subckt biquad inp inn outp outn vbn vbp vbn_cmfb input_en0 input_en1 input_en2 input_en3 input_en4 input_en5 input_en6 input_en7 pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7 cal_en stim_p stim_n cmfb1 load1 cmfb2 load2 vdd vss
 
 * input cell, node 1 += Gin vin
-xin inp inn n1p n1n vbn vbp load1 pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 vdd vss gm_array
+xin inp inn n1p n1n vbn vbp load1 input_en0 input_en1 input_en2 input_en3 input_en4 input_en5 input_en6 input_en7 vdd vss gm_array
+
+* calibration cell, node 1 += Gcal vstim while cal_en is high
+* Its four units stand in for the input cell at code 3, so node 1 carries
+* the same number of on units in calibration as in normal mode.
+xcal stim_p stim_n vref n1p n1n vbn vbp load1 cal_en vdd vss cal_cell
 
 * damping cell, node 1 -= Gq v1
 xq n1p n1n n1n n1p vbn vbp load1 loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7 vdd vss gm_array
@@ -14,7 +19,8 @@ xg1 n1p n1n outp outn vbn vbp load2 loop_en0 loop_en1 loop_en2 loop_en3 loop_en4
 * second gyrator, node 1 -= G2 v2
 xg2 outp outn n1n n1p vbn vbp load1 pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 vdd vss gm_array
 
-* common-mode loops, node 1 on pair_enable (in, g2) and node 2 on loop_enable (g1)
+* common-mode loops, node 1 on pair_enable (g2, and in or cal alike) and node 2
+* on loop_enable (g1)
 xcm1 n1p n1n vref cmfb1 vbn_cmfb pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 vdd vss cmfb sense=1
 xcm2 outp outn vref cmfb2 vbn_cmfb loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7 vdd vss cmfb sense=6
 

@@ -44,10 +44,13 @@ def schematic_netlist(configured, path):
     return path
 
 
-def run_deck(name, folder, header, netlist):
+def run_deck(name, folder, header, netlist, decks=DECKS, extra=()):
+    """Run decks/NAME.sp in folder with its placeholders filled, failing on any ngspice error.
+
+    extra holds more (placeholder, text) pairs for the deck."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = (DECKS / f"{name}.sp").read_text()
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT)):
+    deck = (decks / f"{name}.sp").read_text()
+    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT), *extra):
         deck = deck.replace(key, str(value))
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit())

@@ -143,7 +143,8 @@ STEP, AVERAGE, FIRST = 8e-6, 1e-6, 2e-6
 UNITS, SUPPLY = 8, 1.2
 
 
-def sequencer_columns(time, gains, swing, pair_units, loop_units, settle):
+def sequencer_columns(time, gains, swing, pair_units, loop_units, settle, input_units=None,
+                      calibrating=False):
     """Input, output, supply and enables of a test-mode sequence on the given time points.
 
     Before the first step and after the last the enables hold pair unit 0
@@ -171,11 +172,16 @@ def sequencer_columns(time, gains, swing, pair_units, loop_units, settle):
     for index in range(1, time.size):
         output[index] = goal[index] + (output[index - 1] - goal[index]) * decay[index - 1]
 
+    input_units = pair_units if input_units is None else input_units
     running = (step >= 0) & (step < steps)
+    input_on = np.where(running, np.asarray(input_units)[np.clip(step, 0, steps - 1)], 0)
     pair_on = np.where(running, np.asarray(pair_units)[np.clip(step, 0, steps - 1)], 0)
     loop_on = np.where(running, np.asarray(loop_units)[np.clip(step, 0, steps - 1)], 0)
     columns = {"time": time, "vind": source, "voutd": output,
-               "vdd": np.full(time.size, SUPPLY)}
+               "vdd": np.full(time.size, SUPPLY),
+               "cal": np.full(time.size, SUPPLY if calibrating else 0.0)}
+    for unit in range(UNITS):
+        columns[f"ie{unit}"] = np.where(input_on == unit, SUPPLY, 0.0)
     for unit in range(UNITS):
         columns[f"pe{unit}"] = np.where(pair_on == unit, SUPPLY, 0.0)
     for unit in range(UNITS):
@@ -183,7 +189,8 @@ def sequencer_columns(time, gains, swing, pair_units, loop_units, settle):
     return columns
 
 
-def sequencer_record(path, gains, swing=0.05, tail=STEP, pair_units=None, loop_units=None):
+def sequencer_record(path, gains, swing=0.05, tail=STEP, pair_units=None, loop_units=None,
+                     **enables):
     """Sequencer record: +swing then -swing in each step, output settling with 0.3 us.
 
     As in a deck, every input edge starts on a half-step boundary with a
@@ -196,13 +203,14 @@ def sequencer_record(path, gains, swing=0.05, tail=STEP, pair_units=None, loop_u
     boundaries = FIRST + np.arange(2 * steps + 1) * STEP / 2
     edges = np.concatenate((boundaries, boundaries + 1e-9, boundaries + 2e-9, boundaries + 20e-9))
     time = uneven_time(FIRST + steps * STEP + tail, 5e-9, edges)
-    columns = sequencer_columns(time, gains, swing, pair_units, loop_units, 0.3e-6)
+    columns = sequencer_columns(time, gains, swing, pair_units, loop_units, 0.3e-6, **enables)
     return write_wrdata(path, columns)
 
 
 def sequencer_arguments(name, steps, start=FIRST):
     return [name, "--input", "vind", "--output", "voutd", "--supply", "vdd",
-            "--pair-enable", "pe", "--loop-enable", "le", "--start", start,
+            "--input-enable", "ie", "--pair-enable", "pe", "--loop-enable", "le",
+            "--cal-enable", "cal", "--start", start,
             "--step", STEP, "--steps", steps, "--average", AVERAGE]
 
 
@@ -211,19 +219,25 @@ def sequencer_arguments(name, steps, start=FIRST):
 # the output following the input at once.
 
 CASE_GAINS = [0.99, 0.98, 1.0, 0.97, 1.01, 0.99, 0.96, 1.02]
+# Each case is (input units, pair units) by step. input_thermometer is a
+# controller that leaves input_enable at the thermometer code of code 0 in
+# test mode: every pair reads about the same gain, so only the enables show it.
 CASE_SEQUENCES = {
-    "good": list(range(UNITS)),
-    "stuck": [0] * UNITS,
-    "reversed": list(reversed(range(UNITS))),
+    "good": (list(range(UNITS)), list(range(UNITS))),
+    "stuck": ([0] * UNITS, [0] * UNITS),
+    "reversed": (list(reversed(range(UNITS))), list(reversed(range(UNITS)))),
+    "input_thermometer": ([0] * UNITS, list(range(UNITS))),
 }
 
 
-def sequence_case_text(pair_units):
+def sequence_case_text(units):
+    input_units, pair_units = units
     boundaries = FIRST + np.arange(2 * UNITS + 1) * STEP / 2
     time = np.union1d(
         [0.0, FIRST + UNITS * STEP + STEP / 2],
         np.concatenate((boundaries, boundaries + 1e-9, boundaries + 2e-9, boundaries + 20e-9)))
-    columns = sequencer_columns(time, CASE_GAINS, 0.05, pair_units, [0] * UNITS, 0)
+    columns = sequencer_columns(time, CASE_GAINS, 0.05, pair_units, [0] * UNITS, 0,
+                                input_units=input_units)
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     lines = [" " + "".join(f"{name:<16}" for name in names)]
@@ -568,7 +582,7 @@ def test_testmode_refuses_stuck_sequence(tmp_path):
     sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1, 1.0], pair_units=[0, 0, 0])
     result = run("testmode", *sequencer_arguments("testmode.txt", 3), folder=tmp_path)
     assert_failed(result)
-    assert "step 1: pair units [0]" in result.stderr
+    assert "step 1: input units [0], pair units [0]" in result.stderr
 
 
 def test_testmode_refuses_swapped_enables(tmp_path):
@@ -577,6 +591,20 @@ def test_testmode_refuses_swapped_enables(tmp_path):
     result = run("testmode", *sequencer_arguments("testmode.txt", 3), folder=tmp_path)
     assert_failed(result)
     assert "loop units [1]" in result.stderr
+
+
+def test_testmode_refuses_calibration_cell_on(tmp_path):
+    sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1], calibrating=True)
+    result = run("testmode", *sequencer_arguments("testmode.txt", 2), folder=tmp_path)
+    assert_failed(result)
+    assert "with the calibration cell" in result.stderr
+
+
+def test_testmode_refuses_input_word_a_step_behind(tmp_path):
+    sequencer_record(tmp_path / "testmode.txt", [0.9, 1.1, 1.0], input_units=[0, 0, 1])
+    result = run("testmode", *sequencer_arguments("testmode.txt", 3), folder=tmp_path)
+    assert_failed(result)
+    assert "step 1: input units [0], pair units [1]" in result.stderr
 
 
 def second_pair_enable(columns):
@@ -621,8 +649,12 @@ def test_testmode_good_case(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("stuck", "step 1: pair units [0] and loop units [0] are on, not pair unit 1"),
-    ("reversed", "step 0: pair units [7] and loop units [0] are on, not pair unit 0"),
+    ("stuck", "step 1: input units [0], pair units [0] and loop units [0] are on, "
+              "not input and pair unit 1"),
+    ("reversed", "step 0: input units [7], pair units [7] and loop units [0] are on, "
+                 "not input and pair unit 0"),
+    ("input_thermometer", "step 1: input units [0], pair units [1] and loop units [0] are on, "
+                          "not input and pair unit 1"),
 ])
 def test_testmode_bad_sequence_case_fails(case, message):
     result = run("testmode", *sequencer_arguments(f"testmode_{case}.txt", UNITS), folder=CASES)
@@ -636,7 +668,7 @@ def test_testmode_truncated_case_fails(tmp_path):
     (tmp_path / "testmode.txt").write_text("\n".join(cut) + "\n")
     result = run("testmode", *sequencer_arguments("testmode.txt", UNITS), folder=tmp_path)
     assert_failed(result)
-    assert "line 21 has 7 values for 20 columns" in result.stderr
+    assert "line 21 has 7 values for 29 columns" in result.stderr
 
 
 # Faults common to every script

@@ -28,16 +28,19 @@ def enable_levels(time, supply, enables, moment, name):
     return high
 
 
-def check_sequence(time, supply, pair_enables, loop_enables, arguments):
-    """Fail unless exactly pair unit k and loop unit 0 are on at the middle of step k."""
+def check_sequence(time, supply, words, cal_enable, arguments):
+    """Fail unless exactly input and pair unit k and loop unit 0 are on at the middle of
+    step k, with the calibration cell off."""
     for step in range(arguments.steps):
         moment = arguments.start + (step + 0.5) * arguments.step
-        pair = enable_levels(time, supply, pair_enables, moment, arguments.pair_enable)
-        loop = enable_levels(time, supply, loop_enables, moment, arguments.loop_enable)
-        if pair != [step] or loop != [0]:
+        on = {name: enable_levels(time, supply, enables, moment, prefix)
+              for name, (prefix, enables) in words.items()}
+        calibrating = enable_levels(time, supply, [cal_enable], moment, arguments.cal_enable)
+        if on != {"input": [step], "pair": [step], "loop": [0]} or calibrating:
             raise signals.SignalError(
-                f"step {step}: pair units {pair} and loop units {loop} are on, "
-                f"not pair unit {step} and loop unit 0")
+                f"step {step}: input units {on['input']}, pair units {on['pair']} and loop "
+                f"units {on['loop']} are on{', with the calibration cell' if calibrating else ''}, "
+                f"not input and pair unit {step} and loop unit 0")
 
 
 def measure(arguments):
@@ -46,13 +49,16 @@ def measure(arguments):
         raise signals.SignalError(f"averaging over {spread:g} s exceeds a half step of {step / 2:g} s")
     if arguments.steps > UNITS:
         raise signals.SignalError(f"{arguments.steps} steps for {UNITS} units")
-    pair_names = [f"{arguments.pair_enable}{unit}" for unit in range(UNITS)]
-    loop_names = [f"{arguments.loop_enable}{unit}" for unit in range(UNITS)]
-    time, (source, output, supply, *enables) = signals.load(
+    prefixes = {"input": arguments.input_enable, "pair": arguments.pair_enable,
+                "loop": arguments.loop_enable}
+    names = [f"{prefix}{unit}" for prefix in prefixes.values() for unit in range(UNITS)]
+    time, (source, output, supply, cal_enable, *enables) = signals.load(
         arguments.file, arguments.input, arguments.output, arguments.supply,
-        *pair_names, *loop_names)
+        arguments.cal_enable, *names)
     signals.check_window(time, arguments.start, arguments.start + arguments.steps * step)
-    check_sequence(time, supply, enables[:UNITS], enables[UNITS:], arguments)
+    words = {name: (prefix, enables[index * UNITS:(index + 1) * UNITS])
+             for index, (name, prefix) in enumerate(prefixes.items())}
+    check_sequence(time, supply, words, cal_enable, arguments)
 
     # each step holds the positive input in its first half, the negative in its second
     gains = []
@@ -79,10 +85,13 @@ def main():
     parser.add_argument("--input", required=True, metavar="COL")
     parser.add_argument("--output", required=True, metavar="COL")
     parser.add_argument("--supply", required=True, metavar="COL")
+    parser.add_argument("--input-enable", required=True, metavar="PREFIX",
+                        help="columns PREFIX0 to PREFIX7 hold input_enable")
     parser.add_argument("--pair-enable", required=True, metavar="PREFIX",
                         help="columns PREFIX0 to PREFIX7 hold pair_enable")
     parser.add_argument("--loop-enable", required=True, metavar="PREFIX",
                         help="columns PREFIX0 to PREFIX7 hold loop_enable")
+    parser.add_argument("--cal-enable", required=True, metavar="COL")
     parser.add_argument("--start", required=True, type=signals.number, metavar="T0")
     parser.add_argument("--step", required=True, type=signals.positive, metavar="S")
     parser.add_argument("--steps", required=True, type=signals.whole_number, metavar="N")

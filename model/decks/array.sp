@@ -6,7 +6,8 @@ model array run: one cell's transconductance, output admittance and output noise
 * bias from the product's bias block, fed by the PTAT current
 vdd vdd 0 {vdd}
 ib vdd ibias dc {ibias}
-xbias ibias vbn vbp vbn_cmfb vbnf vdd 0 bias
+* bias at the trim's reset code 12 (01100), outside calibration
+xbias ibias 0 0 vdd vdd 0 0 vbn vbp vbn_cmfb vbnf vdd 0 bias
 
 * array under test, as in the unit bench: vcmfb on vbp, outputs held at
 * the common mode through noiseless 100 Ohm resistors so that .noise sees

@@ -14,8 +14,10 @@ rsn sn inn 1k
 
 vten tens 0 0
 rten tens test_en 1k
+vcal cals 0 0
+rcal cals cal_en 1k
 
-xdut inp inn outp outn ibias clk code0 code1 code2 test_en vdd 0 torgm
+xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * as in the ac bench: gmin stepping first, KLU, code pins switched with alter
 .option noopiter klu

@@ -4,7 +4,8 @@ model node run: fixed load of each integrating node, and the output followers' r
 .include @ROOT@/circuit/biquad.spice
 .param clocked=0 code=7
 .include @ROOT@/benches/torgm_env.spice
-xbias ibias vbn vbp vbn_cmfb vbn_follower vdd 0 bias
+* bias at the trim's reset code 12 (01100)
+xbias ibias 0 0 vdd vdd 0 0 vbn vbp vbn_cmfb vbn_follower vdd 0 bias
 vref vref 0 0.7
 
 * node 1: C1 with its lead and wiring, and the common-mode sense
@@ -14,6 +15,8 @@ vn1p n1p 0 dc 0.7 ac 0.5
 vn1n n1n 0 dc 0.7 ac -0.5
 xnode1p n1p 0 node1_cap
 xnode1n n1n 0 node1_cap
+* the calibration cell's outputs, off as in normal mode
+xcal 0 0 vref n1p n1n vbn vbp vdd 0 vdd 0 cal_cell
 xcm1 n1p n1n vref cm1 vbn_cmfb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 cmfb sense=1
 vcm1 cm1 0 {vdd-0.45}
 
@@ -25,6 +28,8 @@ xnode2p n2p 0 node2_cap
 xnode2n n2n 0 node2_cap
 xcm2 n2p n2n vref cm2 vbn_cmfb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 cmfb sense=6
 vcm2 cm2 0 {vdd-0.45}
+* the calibration comparator's gates, its strobe held low
+xcmp n2p n2n 0 decision vdd 0 comparator
 xfolp n2p outp outp vbn_follower vdd 0 follower
 xfoln n2n outn outn vbn_follower vdd 0 follower
 xwop outp 0 cparasitic c=20f

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Calibration bench: the start-up search in transient, then the cutoff at every code with its trim.
+
+Run by signoff as a command bench from the project root, with SIGNOFF_DIR,
+SIGNOFF_HEADER and SIGNOFF_NETLIST set. Prints the worst calibrated cutoff
+error over the codes, the search's time from cal_en, the trim it found and
+node 2's amplitude at the stimulus frequency.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import signals  # noqa: E402
+from model.bench import run_deck  # noqa: E402
+from model.runs import RunError  # noqa: E402
+
+DECKS = ROOT / "benches" / "calibration"
+COSIM = ROOT / "benches" / "torgm_ctrl_cosim.spice"
+
+CLOCK = 8e6
+STIMULUS = CLOCK / 4
+CODES = range(8)
+TRIM_BITS = 5
+STOP = 50e-6
+
+# A logic level counts as high above 0.8 and as low below 0.2 of the supply.
+HIGH, LOW = 0.8, 0.2
+
+# node 2 is fitted over the last three stimulus periods before cal_done,
+# inside the last bit's decide phase, where the trim no longer moves
+FIT_PERIODS = 3
+FIT_GAP = 0.1e-6
+
+FIGURE = re.compile(r"^fc_c(\d) = (\S+)\s*$", re.MULTILINE)
+
+
+def rising(time, signal, level, after=0.0):
+    """First time after `after` at which signal crosses level upwards, interpolated."""
+    above = signal >= level
+    for index in range(1, time.size):
+        if time[index] > after and above[index] and not above[index - 1]:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = signal[index - 1], signal[index]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return None
+
+
+def logic_level(value, rail, name):
+    level = value / rail
+    if level > HIGH:
+        return 1
+    if level < LOW:
+        return 0
+    raise signals.SignalError(f"{name} is {level:.2f} of the supply, neither high nor low")
+
+
+def search_figures(path, stimulus=STIMULUS):
+    """(time from cal_en to cal_done in s, trim code, node 2's amplitude in V) of a record."""
+    bits = [f"trim{bit}" for bit in range(TRIM_BITS)]
+    time, (supply, enable, done, node2, *trim) = signals.load(
+        path, "supply", "enable", "done", "node2", *bits)
+    rail = float(supply[-1])
+    if not rail > 0:
+        raise signals.SignalError(f"supply is {rail:g} V at the end")
+    start = rising(time, enable, rail / 2)
+    if start is None:
+        raise signals.SignalError("cal_en never rises")
+    finish = rising(time, done, rail / 2, after=start)
+    if finish is None:
+        raise signals.SignalError(f"cal_done never rises by {time[-1] * 1e6:.1f} us")
+    code = sum(logic_level(float(level[-1]), rail, name) << index
+               for index, (name, level) in enumerate(zip(bits, trim)))
+
+    end = finish - FIT_GAP
+    amplitude, _ = signals.tone(time, node2, stimulus, end - FIT_PERIODS / stimulus, end)
+    return finish - start, code, amplitude
+
+
+def cutoffs(log):
+    """Cutoff in MHz at every code from an ac run's log; a missing or repeated code fails."""
+    found = {}
+    for match in FIGURE.finditer(log):
+        code = int(match.group(1))
+        if code in found:
+            raise RunError(f"fc_c{code} printed twice")
+        try:
+            found[code] = float(match.group(2))
+        except ValueError:
+            raise RunError(f"fc_c{code} is not a number: {match.group(2)}") from None
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise RunError(f"no cutoff for codes {missing}")
+    return [found[code] for code in CODES]
+
+
+def errors(cutoffs_mhz, clock=CLOCK):
+    """Error of each code's cutoff against (code+1) x f_clk/16, in percent."""
+    return [(fc / ((code + 1) * clock / 16 / 1e6) - 1) * 100
+            for code, fc in zip(CODES, cutoffs_mhz)]
+
+
+def cosim_text():
+    """The co-simulated controller with the project's root in its paths."""
+    return COSIM.read_text().replace("$ROOT", str(ROOT))
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    search = run_deck("tran", work / "tran", header, netlist, DECKS,
+                      extra=(("@COSIM@", cosim_text()), ("@STOP@", STOP)))
+    duration, trim, amplitude = search_figures(search / "calibration.txt")
+    print(f"time_us = {duration * 1e6:.3f}")
+    print(f"trim = {trim}")
+    print(f"node2_mv = {amplitude * 1e3:.2f}")
+
+    trimmed = run_deck("ac", work / "ac", header, netlist, DECKS, extra=(("@TRIM@", trim),))
+    fcs = cutoffs((trimmed / "run.log").read_text(errors="replace"))
+    errs = errors(fcs)
+    for code, (fc, err) in enumerate(zip(fcs, errs)):
+        print(f"fc_c{code} = {fc:.5f}")
+        print(f"err_c{code}_pct = {err:+.3f}")
+    print(f"cutoff_err_pct = {max(abs(err) for err in errs):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, signals.SignalError, OSError) as error:
+        sys.exit(f"calibration.py: {error}")
