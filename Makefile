@@ -86,11 +86,13 @@ gmid:
 	cd build/gmid && ngspice -b $(CURDIR)/sizing/gmid.sp > gmid.log
 
 # design-review runs: unit figures at each corner, the unit-gm spread at ss,
-# and operating points at both slow corners
+# operating points at both slow corners, and at the slow and hot one again
+# with the largest trim code
 review: logic gds
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C,ss_1p08V_85C,ff_1p32V_m40C --samples 0 -j $(JOBS)
 	$(SIGNOFF) sim signoff/torgm.toml unit --corner ss_1p08V_m40C --samples 40
 	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_m40C,ss_1p08V_85C -j $(JOBS) --out build/signoff/review_oppoint
+	$(SIGNOFF) sim signoff/torgm.toml oppoint --corner ss_1p08V_85C --at trim=31 --out build/signoff/review_oppoint_trim31
 
 # each block's shortest bench once at the crossings outside CI's corners,
 # every figure kept in build/signoff/crossings.txt and the locked rows in
