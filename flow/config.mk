@@ -23,6 +23,12 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.6
 
+# pins
+# The power ring's via stacks down to every Metal1 rail sit on the left and
+# right edges, where a Metal3 pin placed next to a rail is left with a
+# spacing violation that the router can't clear. Top and bottom have none.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # clock tree
 # The Liberty's fanout limit of 8 holds for the clock too, so the leaf
 # clusters stay at 8 sinks and the root gets buffers every 100 um.
