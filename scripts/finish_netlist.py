@@ -15,12 +15,17 @@ SUPPLIES = ("VDD", "VSS")
 RESERVED = {"0", "gnd", "vdd", "vss"}
 
 TORGM_CTRL_PORTS = (
-    ["clk", "test_en"]
+    ["clk", "test_en", "cal_en"]
     + [f"code{i}" for i in range(3)]
+    + ["decision"]
+    + [f"input_en{i}" for i in range(8)]
     + [f"pair_en{i}" for i in range(8)]
     + [f"loop_en{i}" for i in range(8)]
+    + ["cal_enable", "stim_p", "stim_n", "strobe"]
+    + [f"trim{i}" for i in range(5)]
+    + ["cal_done"]
 )
-TORGM_CTRL_RENAMES = {"pair_enable": "pair_en", "loop_enable": "loop_en"}
+TORGM_CTRL_RENAMES = {"input_enable": "input_en", "pair_enable": "pair_en", "loop_enable": "loop_en"}
 
 
 class NetlistError(Exception):

@@ -244,3 +244,67 @@ def test_routed_net_names(small, kit_cells):
     netnames["_10_"].pop("hide_name", None)
     text = finish_small(small, kit_cells)
     assert "x2 n_10 sel0 sel1 vdd vss sg13g2_nand2b_1" in text
+
+
+# torgm_ctrl's own port list
+
+TORGM_CTRL_HEADER = (
+    ".subckt torgm_ctrl clk test_en cal_en code0 code1 code2 decision input_en0"
+    " input_en1 input_en2 input_en3 input_en4 input_en5 input_en6 input_en7"
+    " pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7"
+    " loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7"
+    " cal_enable stim_p stim_n strobe trim0 trim1 trim2 trim3 trim4 cal_done vdd vss"
+)
+
+CTRL_INPUTS = {"clk": 1, "test_en": 1, "cal_en": 1, "code": 3, "decision": 1}
+CTRL_OUTPUTS = {"input_enable": 8, "pair_enable": 8, "loop_enable": 8, "cal_enable": 1,
+                "stim_p": 1, "stim_n": 1, "strobe": 1, "trim": 5, "cal_done": 1}
+
+
+def buffered_ctrl(inputs=CTRL_INPUTS, outputs=CTRL_OUTPUTS):
+    """A torgm_ctrl netlist in Yosys's form whose every output bit is a buffer of clk."""
+    ports, cells = {}, {}
+    bit = 2
+    for name, width in inputs.items():
+        ports[name] = {"direction": "input", "bits": list(range(bit, bit + width))}
+        bit += width
+    for name, width in outputs.items():
+        ports[name] = {"direction": "output", "bits": list(range(bit, bit + width))}
+        for index in range(width):
+            cells[f"buffer_{name}_{index}"] = {
+                "type": "sg13g2_buf_1",
+                "port_directions": {"A": "input", "X": "output"},
+                "connections": {"A": [2], "X": [bit + index]},
+            }
+        bit += width
+    return {"modules": {"torgm_ctrl": {"ports": ports, "cells": cells, "netnames": {}}}}
+
+
+def test_torgm_ctrl_port_list():
+    header = " ".join([".subckt torgm_ctrl"] + finish_netlist.TORGM_CTRL_PORTS + ["vdd", "vss"])
+    assert header == TORGM_CTRL_HEADER
+
+
+@needs_kit
+def test_torgm_ctrl_subcircuit_header(kit_cells):
+    text = finish_netlist.finish(buffered_ctrl(), kit_cells, "torgm_ctrl",
+                                 finish_netlist.TORGM_CTRL_PORTS, finish_netlist.TORGM_CTRL_RENAMES)
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
+    header = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        header += line[1:]
+    assert header == TORGM_CTRL_HEADER
+    assert "x1 input_en0 clk vdd vss sg13g2_buf_1" in lines
+
+
+@needs_kit
+@pytest.mark.parametrize("missing", ["cal_en", "decision", "input_enable", "trim"])
+def test_torgm_ctrl_without_a_port_fails(kit_cells, missing):
+    inputs = {name: width for name, width in CTRL_INPUTS.items() if name != missing}
+    outputs = {name: width for name, width in CTRL_OUTPUTS.items() if name != missing}
+    with pytest.raises(finish_netlist.NetlistError):
+        finish_netlist.finish(buffered_ctrl(inputs, outputs), kit_cells, "torgm_ctrl",
+                              finish_netlist.TORGM_CTRL_PORTS, finish_netlist.TORGM_CTRL_RENAMES)
