@@ -15,6 +15,10 @@ BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "torgm_ctrl.sv"
 NETLIST = Path("build/flow/torgm_ctrl_routed.v")
 
+# Verilator can't read the kit's UDP cell models, so the RTL runs take a
+# behavioural model of the one kit cell that the RTL instantiates.
+CLOCK_GATE = BENCH / "sg13g2_lgcp_1.sv"
+
 BUILD_SECONDS = 300
 RUN_SECONDS = 60
 
@@ -114,7 +118,7 @@ def sources(run, netlist, rtl=RTL):
         raise BenchError(f"{run.name}: {BENCH / 'torgm_ctrl_stimulus.svh'} is missing")
     if run.bench == "bench":
         files.append(BENCH / "torgm_ctrl_model.sv")
-    files += [netlist, *kit_models()] if run.gates else [rtl]
+    files += [netlist, *kit_models()] if run.gates else [rtl, CLOCK_GATE]
     for path in files:
         if not path.is_file():
             raise BenchError(f"{run.name}: {path} is missing")
