@@ -125,15 +125,42 @@ def test_missing_simulator_fails(tmp_path):
     netlist.write_text("module torgm_ctrl; endmodule\n")
     empty = tmp_path / "bin"
     empty.mkdir()
-    environment = dict(os.environ, PATH=str(empty), PDK_ROOT=str(tmp_path / "kit"))
-    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    kit.mkdir(parents=True)
-    for name in ("sg13g2_udp.v", "sg13g2_stdcell.v"):
-        (kit / name).write_text("")
+    environment = dict(os.environ, PATH=str(empty), PDK_ROOT=str(fake_kit(tmp_path)))
     result = run_script("--netlist", netlist, folder=tmp_path / "run", environment=environment)
     assert result.returncode != 0
     assert "iverilog" in result.stderr
     assert figure_lines(result.stdout) == []
+
+
+# sources of each run
+
+def fake_kit(folder):
+    kit = folder / "kit" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    kit.mkdir(parents=True)
+    for name in ("sg13g2_udp.v", "sg13g2_stdcell.v"):
+        (kit / name).write_text("")
+    return folder / "kit"
+
+
+def test_rtl_runs_take_the_clock_gate_model(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
+    netlist = tmp_path / "netlist.v"
+    netlist.write_text("module torgm_ctrl; endmodule\n")
+    for run in logic_run.RUNS:
+        files = logic_run.sources(run, netlist)
+        names = [path.name for path in files]
+        if run.gates:
+            assert netlist in files and "sg13g2_stdcell.v" in names
+            assert logic_run.CLOCK_GATE not in files
+        else:
+            assert logic_run.CLOCK_GATE in files and logic_run.RTL in files
+            assert "sg13g2_stdcell.v" not in names
+
+
+def test_missing_clock_gate_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_run, "CLOCK_GATE", tmp_path / "sg13g2_lgcp_1.sv")
+    with pytest.raises(logic_run.BenchError, match="sg13g2_lgcp_1.sv"):
+        logic_run.sources(RUNS["bench_verilator_rtl"], NETLIST)
 
 
 # the benches themselves, in Icarus
