@@ -1,8 +1,8 @@
 Controller layout flow
 ======================
 
-The enable controller torgm_ctrl (rtl/torgm_ctrl.sv, 11 flops) is placed
-and routed by the stock OpenROAD-flow-scripts (ORFS) flow of the
+The controller torgm_ctrl (rtl/torgm_ctrl.sv, 34 flops and one clock
+gate) is placed and routed by the stock OpenROAD-flow-scripts (ORFS) flow of the
 ihp-sg13g2 platform. ``make logic`` runs flow/run.sh, which calls the ORFS
 Makefile with flow/config.mk and keeps all of the flow's work, results,
 logs and reports under build/flow. Nothing is written into the ORFS
@@ -32,10 +32,10 @@ Cells that carry no logic are handled as follows.
 ================  ==============================  =============================================
 Cell              In the routed netlist           In SPICE and in Icarus
 ================  ==============================  =============================================
-sg13g2_fill_N     208 instances                   Left out of the SPICE subcircuit, because the
+sg13g2_fill_N     767 instances                   Left out of the SPICE subcircuit, because the
                                                   kit's subcircuits hold no devices, and counted
                                                   in its header. Kept in Icarus (empty modules).
-sg13g2_tiehi      2 instances                     Kept, with their transistors.
+sg13g2_tiehi      24 instances                    Kept, with their transistors.
 sg13g2_antennanp  none in this run                Would be kept (two diodes each).
 sg13g2_decap_N    none, left out of FILL_CELLS    Would be kept (transistors).
 ================  ==============================  =============================================
@@ -58,19 +58,32 @@ clk                    125 ns (8 MHz), propagated once the tree is      The benc
 Uncertainty            0.2 ns setup, 0.05 ns hold
 code[2:0]              Input delay 25 ns max, 0 min, against clk        Set by configuration registers on clk and
                                                                         then held
-pair_enable,           Output delay 25 ns max, 0 min, load 10 fF        Gate inputs of the analog enables, about
-loop_enable                                                             one small buffer plus wiring
-test_en                Input delay 0, max delay 10 ns to the clears     Asynchronous (see below)
+decision               Input delay 62.5 ns max, no hold check           The comparator answers within a few ns of
+                                                                        a strobe and is read one clock later
+Every output           Output delay 25 ns max, 0 min, load 10 fF        Gate inputs of the analog switches, about
+                                                                        one small buffer plus wiring
+strobe                 As every output; the clock gate's enable has     clk through the kit clock gate
+                       the Liberty's clock-gating check
+test_en, cal_en        Input delay 0, max delay 10 ns to the clears     Asynchronous (see below)
                        without clock latency, no hold check
 Drivers                sg13g2_buf_4 on every input
 Derate                 0.95 early, 1.05 late
 =====================  ===============================================  ==========================================
 
-test_en only drives the asynchronous clears. Its release reaches the
-sequencer through the two-flop synchroniser, and the step counter does not
-move until test_mode rises, so a removal miss can at most delay the
-sequence by one clock. We therefore do not check removal on test_en and
-bound its recovery paths with a plain 10 ns maximum delay from the pin.
+test_en and cal_en only drive asynchronous clears. Each release reaches
+the controller through its two-flop synchroniser, and no flop that the pin
+clears moves before that synchroniser's output rises, so a removal miss can
+at most delay the sequence by one clock. We therefore do not check removal
+on either pin and bound their recovery paths with a plain 10 ns maximum
+delay from the pin.
+
+decision changes only after a strobe, at a rising edge at which the vote
+counter ignores it, and is taken one clock later. Its hold check would
+time a change that no flop takes, so it is a false path for hold. strobe is
+clk through the clock gate and leaves as a clock. We give it the output
+delay of every other output, which OpenSTA times as a path from the clock
+source through the gate, so that check_setup finds no unconstrained
+endpoint.
 
 Flow settings
 -------------
@@ -83,6 +96,8 @@ FAST_LIB_FILES             and fast_1p32V_m40C
 HOLD_SLACK_MARGIN          0.1 ns                      Leaves room for the bench's own extraction
 CORE_UTILIZATION           30 %                        A tiny block; room for the clock tree and buffers
 PLACE_DENSITY              0.6
+PLACE_PINS_ARGS            excludes left:* and         Pins on the top and bottom edges only (below)
+                           right:*
 CTS_CLUSTER_SIZE           8                           The Liberty's fanout limit of 8 holds on the clock
 CTS_BUF_DISTANCE           100 um                      Lets the root of the tree meet the same limit
 SKIP_CTS_REPAIR_TIMING     1                           The stock repair after the tree runs without the SDC
@@ -94,6 +109,13 @@ MAKE_TRACKS                flow/make_tracks.tcl        0.48 um in x and 0.42 um 
 FASTROUTE_TCL              flow/fastroute.tcl          Layer adjustment 0.3 on Metal2 to Metal5
 FILL_CELLS                 sg13g2_fill_1, 2, 4, 8      No decaps, so the subcircuit gains no devices
 =========================  ==========================  ====================================================
+
+The pins stay off the left and right edges because the power ring's via
+stacks down to every Metal1 rail sit there. A Metal3 pin placed beside a
+rail was left with one Metal3 spacing violation between clk and VDD,
+which the detailed router had not cleared after 15 iterations when the
+run was stopped. The top and bottom
+edges carry no such stacks.
 
 The flow runs on two cores (NUM_CORES, from the Makefile's JOBS) and needs
 only an empty HOME. Every run starts from an empty build/flow, because ORFS
@@ -129,42 +151,41 @@ tt_1p20V_27C`` on the routed layout with extracted parasitics.
 =========================  ============================================================
 Figure                     Value
 =========================  ============================================================
-route_violations           0 (router 0 after three iterations, KLayout rules 0)
-drc_density_violations     15 (global density of Activ, GatPoly, Metal1 to Metal5,
-                           TopMetal1 and TopMetal2, and the 800 um window coverage of
-                           Activ and Metal1 to Metal5)
-slack_slow_ns              0.280, hold from code[2] to loop_enable[3]; worst setup-side
-                           slack 9.20 (test_en recovery against its 10 ns bound),
-                           73.9 on clk paths
-slack_fast_ns              0.0898, hold on the same path; worst setup-side slack 9.66
-Cells                      89 with devices: 11 flops, 50 logic gates, 22 buffers on
-                           ports and long nets, 3 clock-tree buffers, 1 hold delay
-                           cell, 2 tie cells; and 208 fillers
-Cell area                  1261 um2, 37% of the core
-Core                       60.0 x 56.7 um (3402 um2)
-Die                        95.5 x 95.5 um, with the stock 17.5 um margin for the
+route_violations           0 (router 0 after four iterations, KLayout rules 0)
+drc_density_violations     14 (global density of Activ, Metal1 to Metal5, TopMetal1
+                           and TopMetal2, and the 800 um window coverage of Activ and
+                           Metal1 to Metal5)
+slack_slow_ns              0.308, hold from code[0] to loop_enable[7]; worst setup-side
+                           slack 9.20 (cal_en recovery against its 10 ns bound), 36.8
+                           on clk paths (the strobe's path from the clock's falling
+                           edge)
+slack_fast_ns              0.100, hold on the same path; worst setup-side slack 9.66
+Cells                      342 with devices: 34 flops, 1 clock gate, 217 logic gates,
+                           39 port buffers, 13 buffers on long nets, 12 clock-tree
+                           buffers, 2 hold delay cells, 24 tie cells; and 767 fillers
+Devices                    2734 transistors in build/torgm_ctrl.spice
+Cell area                  4502 um2, 36% of the core
+Core                       113.8 x 109.6 um
+Die                        149.0 x 149.0 um, with the stock 17.5 um margin for the
                            platform's TopMetal power ring
-Flow run time              90 to 110 s wall on two cores (detailed route 16 s, clock
-                           tree 11 s, global route 10 s, the rest mostly the ORFS
-                           Makefile starting each step)
-Flow bench run time        about 10 s (KLayout DRC 7 s, both timing sessions)
+Flow run time              114 s wall for ``make logic`` from an empty build on two
+                           cores (detailed route 42 s, global route 12 s, clock tree
+                           6 s, the rest mostly the ORFS Makefile starting each step)
+Flow bench run time        about 8 s (KLayout DRC and both timing sessions)
 =========================  ============================================================
 
 The worst slack at both corners is a hold check from a code input straight
 through the decoder to an enable output, with both external delays at 0.
-The flow's hold repair inserted one delay cell on the path into the
-synchroniser's second flop.
-
-``make logic`` took 89 s from a clean clone on an otherwise idle machine
-and 109 s while other simulations ran, against about 1 s with the Yosys
-synthesis that it replaces. The flow therefore adds about one and a half to
-two minutes to every build from a clean tree. An unchanged tree rebuilds
-nothing.
+The flow's hold repair inserted two delay cells. Each flop without a reset
+of its own gets its RESET_B from a tie cell, one per flop, because the kit
+has no flop without a reset.
 
 The whole circuit with the routed controller
 --------------------------------------------
-Both runs below use the schematic of every analog block with the routed
-controller's netlist, which carries no wiring parasitics. The Yosys netlist
+Both runs below were made with the earlier controller, which had only the
+two enable words and 89 cells, before the calibration was added. They use
+the schematic of every analog block with the routed controller's netlist,
+which carries no wiring parasitics. The Yosys netlist
 of the previous build was run on the same commit for comparison.
 
 =====================================  ==================  ==================
