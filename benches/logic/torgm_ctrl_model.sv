@@ -32,7 +32,7 @@ module torgm_ctrl_model (
     int test_edges = 0;
     int cal_edges = 0;
 
-    // search state; clock counts from 0 at the search's entry
+    // search state, with clock counting from 0 at the search's entry
     logic searching = 1'b0;
     logic done = 1'b0;
     logic strobe_window = 1'b0;
