@@ -13,8 +13,10 @@ all: logic
 
 # controller through the stock OpenROAD flow, its routed netlist finished as
 # a SPICE subcircuit, the co-simulated controller with the top that runs it
-# (testmode and calibration decks), and the top with its trim on ports
-logic: build/torgm_ctrl.spice build/torgm_ctrl_cosim.vvp build/torgm_cosim.spice build/torgm_trimmed.spice
+# (testmode and calibration decks), the top on the controller's normal-mode
+# stand-in (decks that hold the clock low) and that top with its trim on ports
+logic: build/torgm_ctrl.spice build/torgm_ctrl_cosim.vvp build/torgm_cosim.spice build/torgm_static.spice \
+  build/torgm_trimmed.spice
 
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 ROUTED = build/flow/torgm_ctrl_routed.v
@@ -38,7 +40,7 @@ build/torgm_ctrl_cosim.vvp: benches/torgm_ctrl_cosim.v $(ROUTED)
 	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
 	  2> build/torgm_ctrl_cosim.log || { cat build/torgm_ctrl_cosim.log; rm -f $@; exit 1; }
 
-build/torgm_cosim.spice build/torgm_trimmed.spice: build/torgm_%.spice: circuit/torgm.spice scripts/bench_tops.py
+build/torgm_cosim.spice build/torgm_static.spice build/torgm_trimmed.spice: build/torgm_%.spice: circuit/torgm.spice scripts/bench_tops.py
 	mkdir -p build
 	$(PYTHON) scripts/bench_tops.py $* circuit/torgm.spice -o $@
 

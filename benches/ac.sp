@@ -1,7 +1,9 @@
 ac bench: cutoff and Q of the whole circuit at every code
 .param clocked=0 code=0
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_static.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 
 * differential input at 0.7 V from 1 kOhm a side

@@ -1,6 +1,8 @@
 cmfb bench: loop gain of both common-mode loops at codes 0 and 7
 .param clocked=0 code=0
 .include ../circuit/biquad.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 
 vsp sp 0 dc 0.7
@@ -15,7 +17,7 @@ rcal cals cal_en 1k
 * the top level rebuilt from its blocks, each common-mode loop opened by a
 * series injection between the cmfb output and the loads it drives
 xctrl clk test_en cal_en code0 code1 code2 decision ie0 ie1 ie2 ie3 ie4 ie5 ie6 ie7 pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7
-+ cal_enable stim_p stim_n strobe trim0 trim1 trim2 trim3 trim4 cal_done vdd 0 torgm_ctrl
++ cal_enable stim_p stim_n strobe trim0 trim1 trim2 trim3 trim4 cal_done vdd 0 torgm_ctrl_static
 xbias ibias trim0 trim1 trim2 trim3 trim4 cal_enable vbn vbp vbn_cmfb vbnf vdd 0 bias
 xcore inp inn n2p n2n vbn vbp vbn_cmfb ie0 ie1 ie2 ie3 ie4 ie5 ie6 ie7 pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 le0 le1 le2 le3 le4 le5 le6 le7
 + cal_enable stim_p stim_n cmfb1 load1 cmfb2 load2 vdd 0 biquad

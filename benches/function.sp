@@ -1,7 +1,9 @@
 function bench: code 3 in transient, a 200 kHz tone and then an 8 MHz tone
 .param clocked=0 code=3
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_static.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 
 * 100 mVpp differential tones from 1 kOhm a side: 200 kHz from the start,
@@ -22,10 +24,11 @@ rcal cals cal_en 1k
 
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
-* The clock pin is held low. In normal mode every flop of the controller is
-* held in reset and the enables come from the code pins through its decode,
-* so a running clock only toggled the clock tree and added half the time
-* points. The supply bench runs the controller with the clock.
+* The clock pin is held low and the controller is its normal-mode stand-in
+* (build/torgm_static.spice), whose enables come from the code pins through
+* a kit-cell decode. A running clock only toggled the clock tree and added
+* half the time points. The supply bench runs the routed controller with
+* the clock.
 * ngspice's default reltol and a looser truncation check, as in the other
 * transient decks, and KLU, which gives the same figures in less time.
 .option reltol=1e-3 trtol=20 klu

@@ -3,7 +3,9 @@ hd3 bench: third harmonic at code 7 for 200 mVpp differential at 100 kHz
 * differential input, peak to peak (make hd3_sweep sweeps it)
 .param vpp=0.2
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_static.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 
 vsp sp 0 dc 0.7 sin(0.7 {vpp/4} 100k 0)

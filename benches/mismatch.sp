@@ -1,7 +1,9 @@
 mismatch bench: one sample of the cutoff ratios and the code-0 output offset
 .param clocked=0 code=0
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_static.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 
 vsp sp 0 dc 0.7 ac 0.5

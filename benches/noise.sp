@@ -1,7 +1,9 @@
 noise bench: differential output noise at code 7, 100 Hz to 4 MHz
 .param clocked=0 code=7
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_static.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 
 vsp sp 0 dc 0.7 ac 1

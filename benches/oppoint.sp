@@ -2,6 +2,8 @@ oppoint bench: saturation margins and bias-switch poles at input common modes an
 .param clocked=0 code=7 cm=0.7 diff=0 trim=12
 .include ../circuit/biquad.spice
 .include ../build/torgm_trimmed.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 .include trim_pins.spice
 

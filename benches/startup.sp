@@ -1,6 +1,8 @@
 startup bench: output common mode after a supply ramp, and after each integrating node starts from a rail
 .include ../circuit/biquad.spice
-.include ../circuit/torgm.spice
+.include ../build/torgm_static.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply and PTAT current, ramped together over 10 us in the first two runs
 * and steady in the others (set by the control section)
@@ -10,8 +12,8 @@ ib vdd ibias pwl(0 0 10u {ibias})
 rbias ibias 0 10meg
 cbias ibias 0 1p
 
-* clock held low: in normal mode the logic's flops are in reset and the
-* enables are decoded from the code pins alone
+* clock held low: the controller's normal-mode stand-in decodes the enables
+* from the code pins alone
 vclk clks 0 0
 rclk clks clk 100
 vcode0 c0s 0 0

@@ -2,6 +2,8 @@ trim bench: cutoff at code 3 at the trim's smallest, reset and largest codes
 .param clocked=0 code=3 trim=12
 .include ../circuit/biquad.spice
 .include ../build/torgm_trimmed.spice
+.include torgm_ctrl_static.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include torgm_env.spice
 .include trim_pins.spice
 
@@ -17,7 +19,7 @@ rcal cals cal_en 1k
 
 * The top is circuit/torgm.spice with the bias trim on ports (make logic
 * writes build/torgm_trimmed.spice), so the trim comes from the bench while
-* the controller runs the enables as in normal mode.
+* the controller's normal-mode stand-in sets the enables from the code pins.
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done
 + forced_trim0 forced_trim1 forced_trim2 forced_trim3 forced_trim4 vdd 0 torgm_trimmed
 

@@ -50,7 +50,9 @@ def run_deck(name, folder, header, netlist, decks=DECKS, extra=()):
     extra holds more (placeholder, text) pairs for the deck."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = (decks / f"{name}.sp").read_text()
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT), *extra):
+    places = (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT),
+              ("@PDK_ROOT@", os.environ["PDK_ROOT"]))
+    for key, value in (*places, *extra):
         deck = deck.replace(key, str(value))
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit())

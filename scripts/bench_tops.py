@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """Write the torgm tops that benches run in place of the product's controller or trim."""
 
-# Both tops are circuit/torgm.spice with one card changed, so the benches run
-# on the product's own wiring:
-# - cosim: the controller's card moves to the co-simulated subcircuit that
-#   the testmode and calibration decks define, its nets unchanged.
-# - trimmed: the bias card takes its trim from new ports forced_trim0..4,
-#   which a bench drives with a found or chosen code, and the subcircuit is
-#   renamed torgm_trimmed. The controller's trim outputs then drive nothing.
+# Every top is circuit/torgm.spice with one or two cards changed, so the
+# benches run on the product's own wiring:
+# - cosim: the controller's card moves to the co-simulated subcircuit of the
+#   testmode and calibration decks, its nets unchanged.
+# - static: the controller's card moves to its normal-mode stand-in
+#   (benches/torgm_ctrl_static.spice), for the decks that hold the clock low.
+# - trimmed: the static top with the bias card's trim on new ports
+#   forced_trim0..4, which a bench drives with a found or chosen code, and the
+#   subcircuit renamed torgm_trimmed. The controller's trim outputs then
+#   drive nothing.
 
 import argparse
 import re
@@ -15,6 +18,7 @@ import sys
 
 CONTROLLER = "torgm_ctrl"
 COSIMULATED = "torgm_ctrl_cosim"
+STATIC = "torgm_ctrl_static"
 BIAS = "bias"
 TOP = "torgm"
 TRIMMED = "torgm_trimmed"
@@ -47,27 +51,40 @@ def instances(text, subcircuit):
     return found
 
 
-def replace_card(text, subcircuit, change, source, note):
-    """The text with the one instance of subcircuit rewritten by change(fields)."""
+def replace_card(text, subcircuit, change, source):
+    """(text with the one instance of subcircuit rewritten by change(fields), its name)."""
     lines = text.splitlines()
     found = instances(text, subcircuit)
     if len(found) != 1:
         raise TopError(f"{source} has {len(found)} instances of {subcircuit}, not one")
     group, fields = found[0]
-    header = [f"* generated from {source} by scripts/bench_tops.py, {note(fields)}"]
     body = lines[:group[0]] + [" ".join(change(fields))] + lines[group[-1] + 1:]
-    return "\n".join(header + body) + "\n"
+    return "\n".join(body) + "\n", fields[0]
 
 
-def retarget(text, source="circuit/torgm.spice"):
-    """The text with its one controller card moved to the co-simulated subcircuit."""
-    return replace_card(text, CONTROLLER, lambda fields: fields[:-1] + [COSIMULATED], source,
-                        lambda fields: f"with {fields[0]} on {COSIMULATED}")
+def generated(text, source, note):
+    return f"* generated from {source} by scripts/bench_tops.py, {note}\n" + text
+
+
+def moved(text, target, source):
+    """The text with its controller card on target, and the card's name."""
+    return replace_card(text, CONTROLLER, lambda fields: fields[:-1] + [target], source)
+
+
+def retarget(text, source="circuit/torgm.spice", target=COSIMULATED):
+    """The text with its one controller card moved to target, the co-simulated one by default."""
+    text, name = moved(text, target, source)
+    return generated(text, source, f"with {name} on {target}")
+
+
+def static(text, source="circuit/torgm.spice"):
+    return retarget(text, source, STATIC)
 
 
 def trimmed(text, source="circuit/torgm.spice"):
-    """The text with the bias trim on new ports of a subcircuit renamed torgm_trimmed."""
+    """The static top with the bias trim on new ports of a subcircuit renamed torgm_trimmed."""
     forced = [f"forced_trim{bit}" for bit in range(TRIM_BITS)]
+    text, controller = moved(text, STATIC, source)
 
     def force(fields):
         for bit in range(TRIM_BITS):
@@ -77,17 +94,19 @@ def trimmed(text, source="circuit/torgm.spice"):
             fields[fields.index(name)] = forced[bit]
         return fields
 
-    text = replace_card(text, BIAS, force, source,
-                        lambda fields: f"with {fields[0]}'s trim on ports of {TRIMMED}")
+    text, bias = replace_card(text, BIAS, force, source)
     header = re.compile(rf"^\.subckt[ \t]+{TOP}[ \t]+(.*?)[ \t]+vdd[ \t]+vss[ \t]*$", re.MULTILINE | re.IGNORECASE)
     matches = header.findall(text)
     if len(matches) != 1:
         raise TopError(f"{source} has {len(matches)} .subckt {TOP} lines ending in vdd vss, not one")
     text = header.sub(lambda m: f".subckt {TRIMMED} {m.group(1)} {' '.join(forced)} vdd vss", text)
-    return re.sub(rf"^\.ends[ \t]+{TOP}[ \t]*$", f".ends {TRIMMED}", text, flags=re.MULTILINE | re.IGNORECASE)
+    text = re.sub(rf"^\.ends[ \t]+{TOP}[ \t]*$", f".ends {TRIMMED}", text,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    return generated(text, source, f"with {controller} on {STATIC} and {bias}'s trim on ports "
+                     f"of {TRIMMED}")
 
 
-TOPS = {"cosim": retarget, "trimmed": trimmed}
+TOPS = {"cosim": retarget, "static": static, "trimmed": trimmed}
 
 
 def main():

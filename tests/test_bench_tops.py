@@ -25,11 +25,10 @@ xload q0 q1 a b vb vdd vss load
 """
 
 SMALL_TRIMMED = """\
-* generated from toy.spice by scripts/bench_tops.py, with xbias's trim on ports of torgm_trimmed
+* generated from toy.spice by scripts/bench_tops.py, with xctrl on torgm_ctrl_static and xbias's trim on ports of torgm_trimmed
 * toy top
 .subckt torgm_trimmed a b clk en forced_trim0 forced_trim1 forced_trim2 forced_trim3 forced_trim4 vdd vss
-xctrl clk en q0
-+ q1 trim0 trim1 trim2 trim3 trim4 vdd vss torgm_ctrl
+xctrl clk en q0 q1 trim0 trim1 trim2 trim3 trim4 vdd vss torgm_ctrl_static
 xbias a forced_trim0 forced_trim1 forced_trim2 forced_trim3 forced_trim4 q0 vb vdd vss bias
 xload q0 q1 a b vb vdd vss load
 .ends torgm_trimmed
@@ -50,38 +49,44 @@ def logical(text):
 
 def test_small_known_answers():
     assert bench_tops.retarget(SMALL.read_text(), "toy.spice") == SMALL_COSIM
+    assert bench_tops.static(SMALL.read_text(), "toy.spice") == SMALL_COSIM.replace(
+        "torgm_ctrl_cosim", "torgm_ctrl_static")
     assert bench_tops.trimmed(SMALL.read_text(), "toy.spice") == SMALL_TRIMMED
 
 
-def test_product_cosim_top_changes_only_the_controller():
+@pytest.mark.parametrize("make, target", [
+    (bench_tops.retarget, "torgm_ctrl_cosim"), (bench_tops.static, "torgm_ctrl_static")])
+def test_product_top_changes_only_the_controller(make, target):
     source = logical((ROOT / "circuit" / "torgm.spice").read_text())
-    top = logical(bench_tops.retarget((ROOT / "circuit" / "torgm.spice").read_text()))
+    top = logical(make((ROOT / "circuit" / "torgm.spice").read_text()))
     changed = [(old, new) for old, new in zip(source, top) if old != new]
     assert len(top) == len(source)
     assert len(changed) == 1
     old, new = changed[0]
     assert old[:-1] == new[:-1]
-    assert (old[-1], new[-1]) == ("torgm_ctrl", "torgm_ctrl_cosim")
+    assert (old[-1], new[-1]) == ("torgm_ctrl", target)
 
 
 def test_product_trimmed_top_changes_the_bias_trim_and_the_name():
     text = (ROOT / "circuit" / "torgm.spice").read_text()
     source, top = logical(text), logical(bench_tops.trimmed(text))
     changed = [(old, new) for old, new in zip(source, top) if old != new]
-    assert [old[0] for old, _ in changed] == [".subckt", "xbias", ".ends"]
-    (_, header), (old_bias, new_bias), _ = changed
+    assert [old[0] for old, _ in changed] == [".subckt", "xctrl", "xbias", ".ends"]
+    (_, header), (_, controller), (old_bias, new_bias), _ = changed
+    assert controller[-1] == "torgm_ctrl_static"
     assert header[1] == "torgm_trimmed"
     assert header[-7:] == [f"forced_trim{bit}" for bit in range(5)] + ["vdd", "vss"]
     assert [f for f in new_bias if f not in old_bias] == [f"forced_trim{bit}" for bit in range(5)]
     assert not any(f.startswith("trim") for f in new_bias)
 
 
-@pytest.mark.parametrize("top", ["cosim", "trimmed"])
+@pytest.mark.parametrize("top", ["cosim", "static", "trimmed"])
 def test_command_line(tmp_path, top):
     output = tmp_path / "top.spice"
     result = run(top, SMALL, "-o", output)
     assert result.returncode == 0, result.stderr
-    expected = SMALL_COSIM if top == "cosim" else SMALL_TRIMMED
+    expected = {"cosim": SMALL_COSIM, "trimmed": SMALL_TRIMMED,
+                "static": SMALL_COSIM.replace("torgm_ctrl_cosim", "torgm_ctrl_static")}[top]
     assert output.read_text().splitlines()[1:] == expected.splitlines()[1:]
 
 
@@ -100,12 +105,14 @@ def test_controller_not_found_once_fails(tmp_path, text, count):
 
 
 @pytest.mark.parametrize("text, message", [
-    (".subckt torgm a vdd vss\nxbias a trim0 trim1 trim2 trim3 vdd vss bias\n.ends torgm\n",
-     "the bias card has 0 pins trim4"),
-    (".subckt torgm a vdd vss\nxbias trim0 trim0 trim1 trim2 trim3 trim4 vdd vss bias\n.ends torgm\n",
-     "the bias card has 2 pins trim0"),
-    ("xbias trim0 trim1 trim2 trim3 trim4 vdd vss bias\n",
+    (".subckt torgm a vdd vss\nxc a torgm_ctrl\nxbias a trim0 trim1 trim2 trim3 vdd vss bias\n"
+     ".ends torgm\n", "the bias card has 0 pins trim4"),
+    (".subckt torgm a vdd vss\nxc a torgm_ctrl\nxbias trim0 trim0 trim1 trim2 trim3 trim4 vdd vss "
+     "bias\n.ends torgm\n", "the bias card has 2 pins trim0"),
+    ("xc a torgm_ctrl\nxbias trim0 trim1 trim2 trim3 trim4 vdd vss bias\n",
      "has 0 .subckt torgm lines"),
+    (".subckt torgm a vdd vss\nxbias trim0 trim1 trim2 trim3 trim4 vdd vss bias\n.ends torgm\n",
+     "has 0 instances of torgm_ctrl"),
 ])
 def test_bad_bias_card_fails(tmp_path, text, message):
     source = tmp_path / "torgm.spice"

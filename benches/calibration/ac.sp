@@ -3,6 +3,8 @@ calibrated ac run: cutoff at every code with the trim that the search found
 .include @NETLIST@
 .include @ROOT@/circuit/biquad.spice
 .include @ROOT@/build/torgm_trimmed.spice
+.include @ROOT@/benches/torgm_ctrl_static.spice
+.include @PDK_ROOT@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param clocked=0 code=0 trim=@TRIM@
 .include @ROOT@/benches/torgm_env.spice
 .include @ROOT@/benches/trim_pins.spice
@@ -18,7 +20,7 @@ vcal cals 0 0
 rcal cals cal_en 1k
 
 * The trim comes from the bench through the top's trim ports, and the
-* controller runs the enables in normal mode, as after cal_done.
+* controller's normal-mode stand-in sets the enables, as after cal_done.
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done
 + forced_trim0 forced_trim1 forced_trim2 forced_trim3 forced_trim4 vdd 0 torgm_trimmed
 

@@ -4,6 +4,7 @@ calibration run: the start-up search from cal_en, controller co-simulated
 .include @ROOT@/circuit/biquad.spice
 .include @ROOT@/build/torgm_cosim.spice
 @COSIM@
+.include @PDK_ROOT@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply, bias, code 3 and loads; the clock runs inside the co-simulated
 * controller and the clock pin is held low

@@ -3,7 +3,9 @@ model filter run: the whole circuit's differential response at every code
 .include @NETLIST@
 .param clocked=0 code=0
 .include @ROOT@/circuit/biquad.spice
-.include @ROOT@/circuit/torgm.spice
+.include @ROOT@/build/torgm_static.spice
+.include @ROOT@/benches/torgm_ctrl_static.spice
+.include @PDK_ROOT@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include @ROOT@/benches/torgm_env.spice
 
 * differential input at 0.7 V from 1 kOhm a side
