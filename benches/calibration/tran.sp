@@ -25,11 +25,13 @@ rcal cals cal_en 1k
 
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
-.option reltol=1e-3
+* ngspice's default reltol and KLU, as in the other whole-circuit transients
+.option reltol=1e-3 klu
 .control
 save v(cal_en) v(cal_done) v(vdd) v(xdut.n2p) v(xdut.n2n) v(xdut.strobe) v(xdut.decision)
 save v(xdut.stim_p) v(xdut.cal_enable) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 tran 2n @STOP@ 0 20n
+rusage totiter traniter tranpoints accept rejected time
 let supply = v(vdd)
 let node2 = v(xdut.n2p) - v(xdut.n2n)
 let strobe = v(xdut.strobe)
