@@ -41,6 +41,14 @@ FIT_GAP = 0.1e-6
 
 FIGURE = re.compile(r"^fc_c(\d) = (\S+)\s*$", re.MULTILINE)
 
+# ngspice's Icarus interface reports an analog step rejected after the
+# controller has run ahead to a clock edge. Icarus can't go back, so the
+# controller keeps its state, and the run is kept only if every stimulus and
+# strobe edge still sits at one fixed delay after its clock edge.
+REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!\n", re.MULTILINE)
+FIRST_EDGE = 20e-9
+EDGE_SPREAD = 0.5e-9
+
 
 def rising(time, signal, level, after=0.0):
     """First time after `after` at which signal crosses level upwards, interpolated."""
@@ -62,11 +70,35 @@ def logic_level(value, rail, name):
     raise signals.SignalError(f"{name} is {level:.2f} of the supply, neither high nor low")
 
 
+def crossings(time, signal, level):
+    """Interpolated times at which signal crosses level, either way."""
+    above = signal >= level
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    before, after = signal[index - 1], signal[index]
+    return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+
+
+def edge_spread(time, signals_by_name, rail, clock=CLOCK):
+    """Spread in s of the edges' delays after their nearest clock edge, over every signal given.
+
+    Edges fall on rising and falling clock edges alike, so the delay is taken
+    modulo half a clock period."""
+    delays = []
+    for name, signal in signals_by_name.items():
+        edges = crossings(time, signal, rail / 2)
+        if edges.size == 0:
+            raise signals.SignalError(f"{name} never switches")
+        half = 0.5 / clock
+        delays.append((edges - FIRST_EDGE) % half)
+    delays = np.concatenate(delays)
+    return float(delays.max() - delays.min())
+
+
 def search_figures(path, stimulus=STIMULUS):
-    """(time from cal_en to cal_done in s, trim code, node 2's amplitude in V) of a record."""
+    """(time from cal_en to cal_done in s, trim code, node 2's amplitude in V, edge spread in s)."""
     bits = [f"trim{bit}" for bit in range(TRIM_BITS)]
-    time, (supply, enable, done, node2, *trim) = signals.load(
-        path, "supply", "enable", "done", "node2", *bits)
+    time, (supply, enable, done, node2, stim, strobe, *trim) = signals.load(
+        path, "supply", "enable", "done", "node2", "stim", "strobe", *bits)
     rail = float(supply[-1])
     if not rail > 0:
         raise signals.SignalError(f"supply is {rail:g} V at the end")
@@ -78,10 +110,14 @@ def search_figures(path, stimulus=STIMULUS):
         raise signals.SignalError(f"cal_done never rises by {time[-1] * 1e6:.1f} us")
     code = sum(logic_level(float(level[-1]), rail, name) << index
                for index, (name, level) in enumerate(zip(bits, trim)))
+    spread = edge_spread(time, {"stim": stim, "strobe": strobe}, rail)
+    if spread > EDGE_SPREAD:
+        raise signals.SignalError(
+            f"stimulus and strobe edges spread by {spread * 1e9:.2f} ns about the clock")
 
     end = finish - FIT_GAP
     amplitude, _ = signals.tone(time, node2, stimulus, end - FIT_PERIODS / stimulus, end)
-    return finish - start, code, amplitude
+    return finish - start, code, amplitude, spread
 
 
 def cutoffs(log):
@@ -118,8 +154,11 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     search = run_deck("tran", work / "tran", header, netlist, DECKS,
-                      extra=(("@COSIM@", cosim_text()), ("@STOP@", STOP)))
-    duration, trim, amplitude = search_figures(search / "calibration.txt")
+                      extra=(("@COSIM@", cosim_text()), ("@STOP@", STOP)), known=REVERSAL)
+    reversals = len(REVERSAL.findall((search / "run.log").read_text(errors="replace")))
+    duration, trim, amplitude, spread = search_figures(search / "calibration.txt")
+    print(f"reversals = {reversals}")
+    print(f"edge_spread_ns = {spread * 1e9:.3f}")
     print(f"time_us = {duration * 1e6:.3f}")
     print(f"trim = {trim}")
     print(f"node2_mv = {amplitude * 1e3:.2f}")

@@ -44,10 +44,12 @@ def schematic_netlist(configured, path):
     return path
 
 
-def run_deck(name, folder, header, netlist, decks=DECKS, extra=()):
+def run_deck(name, folder, header, netlist, decks=DECKS, extra=(), known=None):
     """Run decks/NAME.sp in folder with its placeholders filled, failing on any ngspice error.
 
-    extra holds more (placeholder, text) pairs for the deck."""
+    extra holds more (placeholder, text) pairs for the deck, and known a
+    pattern of whole log lines that the caller checks itself, which are then
+    not taken for errors."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = (decks / f"{name}.sp").read_text()
     places = (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT),
@@ -59,6 +61,8 @@ def run_deck(name, folder, header, netlist, decks=DECKS, extra=()):
     result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    if known is not None:
+        log = known.sub("", log)
     failed = FAILED.search(log)
     if result.returncode != 0 or failed:
         reason = failed.group(0) if failed else f"exit {result.returncode}"
