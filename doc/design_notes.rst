@@ -842,3 +842,78 @@ calibration's 45 CPU minutes on top, the spec check would take about 1,190
 s at the first run's speed and 1,360 s at the third's, and CI about 1,600
 and 1,770 s. That fits the 1,800 s only just at the slower speed, so the
 calibration's benches must bring their own savings.
+
+Routed controller in every operating point
+------------------------------------------
+
+With the calibration the routed controller grew from 89 cells and 11
+flops to 342 cells and 34 flops, 2,734 transistors. The ac bench at the
+typical corner then took 267 s against about 100 s before. One operating
+point of the whole circuit at code 3, run by hand from the ac bench's own
+netlist, took 28.7 s and 911 iterations of 31 ms; with the controller's
+outputs tied to their levels through resistors it took 6.8 s and 615
+iterations of 10 ms. The controller's PSP devices outnumber the analog
+ones two to one and are evaluated at every iteration, although with the
+clock held low none of them moves. The ac, mismatch, cmfb, trim and model
+decks pay that at every code and sample, and the long transients at every
+point. No setting of gmin stepping helped by more than a tenth
+(``gminfactor`` 3 to 100, ``gminsteps``), source stepping alone did not
+converge, and ``bypass`` changed nothing.
+
+Fix: the decks that hold the clock low run a normal-mode stand-in of the
+controller on kit cells (benches/torgm_ctrl_static.spice, through the top
+that scripts/bench_tops.py writes): the thermometer decode of the code
+pins, a kit buffer for every enable as the routed netlist's port buffers,
+and tie cells for the idle calibration outputs and the trim's reset code.
+tests/test_ctrl_static.py evaluates its cells at every code against the
+thermometer decode and checks its ports against the routed subcircuit's.
+The supply bench keeps the routed netlist with the clock running, and the
+testmode and calibration benches co-simulate its gate-level netlist. The
+ac bench at tt then took 105 s and printed the same cutoffs and Q to the
+fifth digit (fc_c3 1.67521 MHz with either, on the first comparator cut).
+
+Co-simulated controller stalled at the first clock edge
+-------------------------------------------------------
+
+The calibration's transient did not pass 0.25 us in five minutes. The
+co-simulated controller alone, with no analog circuit, stalled the same
+way with the clock running and ran with the clock held. Icarus ran the
+same netlist and wrapper without fault, and a wrapper with a 32-bit output
+port ran in ngspice at once, so ngspice 45's Icarus interface fails on an
+output port wider than 32 bits (the wrapper's was 34).
+
+Fix: benches/torgm_ctrl_cosim.v has two output ports, the 24 enables and
+the 10 calibration bits, which the deck lists in one bracket. The
+controller alone then ran the 46 us of the search in 1.5 s, and cal_done
+rose at 44.6 us.
+
+Co-simulation stepped back after clock edges
+--------------------------------------------
+
+The first whole calibration run at tt took 550 s and printed 92 lines
+"Error: time reversal (...) in Icarus Shim VPI!". Each comes from an
+analog step rejected after a clock edge at which Icarus had already run
+ahead. Icarus can't go back, so the controller keeps its state and its
+next events. The stimulus and strobe edges of that run all sat 1.11 to
+1.27 ns after their clock edges, so none was moved. A charge tolerance of
+0.1 fC (``chgtol=1e-13``, 14 uV on C2) with ``trtol=20`` cut the points of
+the first 6 us from 862 to 507 and showed no reversal there.
+
+Fix: the calibration bench counts the reversal lines (figure reversals)
+and takes them out of its error check, and keeps the run only if every
+stimulus and strobe edge lies within 0.5 ns of one fixed delay after its
+clock edge (figure edge_spread_ns). Any other error line still fails it.
+
+Comparator load on node 2
+-------------------------
+
+A first comparator cut carried, beside each input device, a dummy of the
+same size whose channel formed while the strobe was low, to hold the gate
+charge on node 2 constant. In the whole circuit at tt its inputs loaded
+each side of node 2 with 1.08 pF (an AC current probe at its pins), and
+the ac bench read fc_c3 1.675 MHz and Q 0.66 against 1.964 MHz and 0.710
+with the comparator taken out. The comparator without the dummies loads
+node 2 with its input pair's gates alone, about 0.13 pF a side: fc_c3
+1.928 MHz and Q 0.697 to 0.713 (ac bench at tt). C2 was left as sized on
+the extracted array, because the calibration takes up the 1.9% and Q at
+code 3 stays within 1% of 0.707 at tt.
