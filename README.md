@@ -6,7 +6,9 @@ a fully differential second-order Gm-C lowpass (Q = 0.707) whose cutoff is
 (code+1) x 0.5 MHz for a 3-bit code, from 0.5 to 4 MHz. Each cell of the biquad
 is eight unit transconductors, and code n switches n+1 of them on by their bias
 gates alone, so no switch sits in the signal path. A test mode steps the tester
-through every input and second-gyrator unit pair.
+through every input and second-gyrator unit pair, and a start-up calibration
+against the 8 MHz clock trims the units' bias current so that the cutoff
+follows (code+1) x f_clk/16.
 
 ## Block diagram
 
@@ -14,18 +16,42 @@ through every input and second-gyrator unit pair.
                  +------------------------------ biquad ------------------------------+
                  |                                                                     |
  inp, inn ------>+--> [in] --> node 1 (C1 + lead) --> [g1] --> node 2 (C2 + lead) --+--+--> [follower] x2 --> outp, outn
- (0.7 V CM,      |     ^         |      ^                                           |  |     (5 pF each)
-  1 kOhm)        |     |         +-[q]--+  damping                                  |  |
-                 |     +------------------------------- [g2] <----------------------+  |
-                 |   [cmfb 1] on node 1, [cmfb 2] on node 2, vref from inp and inn      |
-                 +---------------------------------------------------------------------+
- ibias (10 uA PTAT) --> [bias] --> vbn, vbp, vbn_cmfb, vbn_follower
- clk, test_en, code[2:0] --> [torgm_ctrl] --> pair_enable (in, g2), loop_enable (q, g1)
+ (0.7 V CM,      |            ^  |      ^                                           |  |     (5 pF each)
+  1 kOhm)        |   [cal] ---+  +-[q]--+  damping                                  |  |
+                 |     ^   +----------------------------- [g2] <--------------------+  |
+                 |     |   [cmfb 1] on node 1, [cmfb 2] on node 2, vref from inp, inn   |
+                 +-----|---------------------------------------------------------------+
+                       | stim_p, stim_n                             node 2 --> [comparator] --> decision
+ ibias (10 uA PTAT) --> [bias, 5-bit trim DAC] --> vbn, vbp, vbn_cmfb (trimmed), vbn_follower (untrimmed)
+ clk, test_en, cal_en, code[2:0], decision --> [torgm_ctrl] --> input_enable (in), pair_enable (g2),
+     loop_enable (q, g1), cal_enable and stim_p, stim_n (cal), strobe (comparator), trim[4:0] (bias), cal_done
 ```
 
 Each of in, q, g1 and g2 is a gm_array: eight gm_unit slices, each with its
 unit_enable, and an edge dummy at each end. An off unit keeps its input
-capacitance through a switched dummy pair.
+capacitance through a switched dummy pair. The calibration cell (cal) is
+four more units on node 1 with a +-20 mV square stimulus at clk/4 from the
+taps of a current-fed rppd string around vref. The comparator is a
+StrongARM latch with a set-reset latch on node 2, clocked only by the
+controller's strobe.
+
+| test_en | cal_en | Mode |
+|---|---|---|
+| 0 | 0 | normal, untrimmed: every enable word is the thermometer code of code+1 units, trim at its reset code |
+| 0 | 1 | calibration for about 355 clocks (44.4 us at 8 MHz) from cal_en rising, then normal with the trim held and cal_done high |
+| 1 | any | test mode: input and second-gyrator unit k against unit 0 of the loop cells, k stepping every 64 clocks, trim held |
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | input | signal at 0.7 V common mode |
+| outp, outn | output | follower outputs, 5 pF each |
+| ibias | input | 10 uA PTAT at 27 C |
+| clk | input | 8 MHz; test mode and calibration only |
+| code0 to code2 | input | cutoff code |
+| test_en | input | test mode, asynchronous; low for two clocks after power-up |
+| cal_en | input | calibration, asynchronous; low clears the trim and cal_done |
+| cal_done | output | high from the end of the search until cal_en falls |
+| vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
 
