@@ -30,7 +30,8 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * C2). At the default 0.01 fC every stimulus edge took twice the points,
 * and steps rejected after a clock edge sent the co-simulated controller back
 * in time, which its Icarus interface reports as an error and cannot undo.
-.option reltol=1e-3 klu trtol=20 chgtol=1e-13
+* The operating point starts with gmin stepping, as in the AC decks.
+.option reltol=1e-3 klu trtol=20 chgtol=1e-13 noopiter
 .control
 save v(cal_en) v(cal_done) v(vdd) v(xdut.n2p) v(xdut.n2n) v(xdut.strobe) v(xdut.decision)
 save v(xdut.stim_p) v(xdut.cal_enable) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
