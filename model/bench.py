@@ -21,7 +21,10 @@ from model.runs import (CODES, RunError, cells_from_array_run, filter_responses,
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 NOISE_BAND = (100.0, 4e6)
-FAILED = re.compile(r"^\s*Error\b|aborted|[Tt]imestep too small|singular matrix", re.MULTILINE)
+# ngspice warns of a singular matrix at some gmin steps of an operating point
+# and goes on; a singular matrix that stops an analysis is reported otherwise.
+FAILED = re.compile(r"^\s*Error\b|aborted|[Tt]imestep too small|^(?!Warning: ).*singular matrix",
+                    re.MULTILINE)
 
 
 def spiceinit():

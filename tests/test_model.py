@@ -185,3 +185,16 @@ def test_failing_ngspice_run_fails(tmp_path):
     # the array deck instantiates gm_array, which this netlist lacks
     with pytest.raises(RunError):
         run_deck("array", tmp_path / "run", header, netlist)
+
+
+@pytest.mark.parametrize("log, fails", [
+    ("Warning: singular matrix:  check node xdut.xcore.vref\nNote: Dynamic gmin stepping completed\n",
+     False),
+    ("doAnalyses: singular matrix\n", True),
+    ("Error: singular matrix in transient\n", True),
+    ("Warning: timestep too small; time = 1e-6\n", True),
+    ("fc_c0 = 0.5\n", False),
+])
+def test_failure_pattern(log, fails):
+    from model.bench import FAILED
+    assert bool(FAILED.search(log)) == fails
