@@ -163,3 +163,33 @@ def test_other_element_on_switched_node_fails(folder):
     listing.write_text(listing.read_text().replace(
         "c.xdut.xw.c1 xdut.vtail 0 c=", "c.xdut.xw.c1 xdut.vtail 0 cmim_core l="))
     assert_fails(run(folder, "oppoint_a.txt"), "not a plain capacitor")
+
+
+def load_script():
+    import importlib.util
+    sys.path.insert(0, str(ROOT / "benches" / "post"))
+    spec = importlib.util.spec_from_file_location("oppoint", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("lines, driven", [
+    # the gate line has more terminals, but the other side carries a resistor
+    ({"vref"}, "gate"),
+    # with no resistor the side with fewer terminals is driven, as before
+    (set(), "vref"),
+])
+def test_switch_never_drives_a_resistor_line(lines, driven):
+    oppoint = load_script()
+    Mos = oppoint.Mos
+    devices = {
+        "xctrl.inv": Mos("xctrl.inv", "n", "en", "clk", "0", "0"),
+        "pass": Mos("pass", "n", "gate", "en", "vref", "0"),
+        "unit1": Mos("unit1", "n", "d1", "gate", "t1", "0"),
+        "unit2": Mos("unit2", "n", "d2", "gate", "t2", "0"),
+        "unit3": Mos("unit3", "n", "d3", "gate", "t3", "0"),
+        "sense": Mos("sense", "n", "d4", "vref", "t4", "0"),
+    }
+    _, switches = oppoint.roles(devices, "xctrl.", "vdd", "0", lines)
+    assert switches == {driven: ["pass"]}

@@ -11,6 +11,8 @@ import signals
 Mos = namedtuple("Mos", "name kind drain gate source bulk")
 Element = namedtuple("Element", "name tokens capacitance")
 
+# the kit's poly resistors, r3_cmc devices named nr1 inside each rppd or rhigh
+RESISTOR_NAME = re.compile(r"^n\..+\.nr\d*$")
 MOS_NAME = re.compile(r"^n\.(?P<device>.+)\.nsg13_lv_(?P<kind>[np])mos$")
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s?(?P<card>.*)$")
 DUMP_DEVICE = re.compile(r"^(?P<name>\S+):$")
@@ -134,8 +136,10 @@ def read_dump(path, devices):
 
 # Roles
 
-def roles(devices, logic, supply, ground):
-    """Analog devices split into amplifiers and switches, with each switch's driven node."""
+def roles(devices, logic, supply, ground, lines=frozenset()):
+    """Analog devices split into amplifiers and switches, with each switch's driven node.
+
+    lines are nodes that carry a resistor, which a switch never drives."""
     rails = {supply, ground}
     analog = {name: mos for name, mos in devices.items() if not name.startswith(logic)}
     if len(analog) == len(devices):
@@ -172,13 +176,17 @@ def roles(devices, logic, supply, ground):
             amplifiers.append(name)
             continue
         # A pass gate joins a shared bias line to one unit's own gate node, so
-        # the side with fewer terminals on it is the one it drives.
+        # the side with fewer terminals on it is the one it drives. A side with
+        # a resistor on it (vref, the calibration stimulus's taps) is a line.
         sides = [node for node in (mos.drain, mos.source) if node not in rails]
         if not sides:
             raise signals.SignalError(f"switch {name} has both sides on rails")
-        sides.sort(key=lambda node: terminals[node])
-        if len(sides) == 2 and terminals[sides[0]] == terminals[sides[1]]:
-            raise signals.SignalError(f"switch {name}: can't tell which side it drives")
+        if len(sides) == 2 and (sides[0] in lines) != (sides[1] in lines):
+            sides.sort(key=lambda node: node in lines)
+        else:
+            sides.sort(key=lambda node: terminals[node])
+            if len(sides) == 2 and terminals[sides[0]] == terminals[sides[1]]:
+                raise signals.SignalError(f"switch {name}: can't tell which side it drives")
         switches.setdefault(sides[0], []).append(name)
     if not switches:
         raise signals.SignalError("no switches found on the controller's enables")
@@ -212,7 +220,10 @@ def node_capacitance(node, devices, others, values):
 
 def measure(arguments):
     devices, others = read_listing(signals.locate(arguments.netlist))
-    amplifiers, switches = roles(devices, arguments.logic, arguments.supply, arguments.ground)
+    lines = {node for element in others if RESISTOR_NAME.match(element.name)
+             for node in element.tokens}
+    amplifiers, switches = roles(devices, arguments.logic, arguments.supply, arguments.ground,
+                                 lines)
     print(f"analog devices {len(amplifiers) + sum(map(len, switches.values()))}, "
           f"switches {sum(map(len, switches.values()))} on {len(switches)} nodes")
 
