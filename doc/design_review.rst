@@ -7,10 +7,9 @@ they could show with a worked case. The first cut was then read in the same
 way, with its CI and some benches run under extra corners (rows V1 to V8),
 and the changed plan for the corners, the drawn array, the model and the
 logic went to one more reviewer who looked for faults between the parts
-(rows C1 to C5). Of the review of the start-up calibration's plan, the
-table holds K4, the CPU budget; K1 to K3 and K5 bear on blocks that are
-not built yet. The table keeps each finding, the fix and the run that
-covers it.
+(rows C1 to C5). The review of the start-up calibration's plan gave rows
+K1 to K5, which the first cut of the calibration answers. The table keeps
+each finding, the fix and the run that covers it.
 
 Unless a row says otherwise, figures are from the full sign-off run
 ``signoff run signoff/torgm.toml`` that CI makes, over the five corners,
@@ -265,6 +264,56 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        two low cycles through test entry and the whole sequence. Started
        without the low cycles it counts 8800 unknown bits on the RTL, a
        case in tests/test_logic_bench.py.
+   * - K1
+     - A rail-to-rail stimulus steers each calibration unit's whole tail,
+       about 160 mV of drive, and q and g1 compress at f0, so the search
+       would lock the small-signal cutoff about 20% high at every corner.
+     - Blocks the calibration
+     - The calibration cell's four units take a square of about +-20 mV a
+       side around vref from the taps of a current-fed rppd string,
+       passed by transmission gates on stim_p and stim_n; the string is
+       off outside calibration (circuit/cal_cell.spice).
+     - Bias bench (schematic, five corners): taps at +-13 to +-26 mV from
+       vref, vref moved by at most 3.4 mV with the cell on and 0.43 mV
+       with it off. Calibration bench (extracted array, five corners):
+       node 2 carries 17.8 to 51.8 mV of fundamental at 2 MHz, and the
+       calibrated cutoff lands within 0.23 to 3.15% at four corners
+       (ss_1p08V_85C in K2).
+   * - K2
+     - The quarter-point crossing hardly moves with Q while the -3 dB
+       point does, and a fixed count of trim steps for the harmonics'
+       -2.6% is worth 1.2 to 2 steps across the range, so the calibrated
+       cutoff misses 5% at the cutoff's extremes.
+     - High (cal_cutoff)
+     - The harmonic correction is a ratio of the trimmed current: while
+       cal_enable is high a slice of 1/24 of the vbp diode joins it, so
+       every current is 1.042 times lower during the search and returns
+       when it ends. Q at code 3 is not narrowed yet (the next step of
+       the work order).
+     - Bias bench: ratio 1.0419 to 1.0421 at five corners. Calibration
+       bench: cal_cutoff 0.23% (ss, -40 C), 1.32% (tt), 2.05% (ff, -40
+       C), 3.15% (ff, 85 C, code 0); at ss_1p08V_85C 9.25% (code 7,
+       -8.49% at code 3), on the pending list with its attempts: Q 0.68
+       there, the harmonic ratio worth 1.7% of gm where gm goes as I^0.4,
+       and the trim's reach short of the nominal cutoff (K3).
+   * - K3
+     - At ss, 1.08 V, 85 C the cascoded leg that feeds the vbp diode is in
+       triode, and the trim needs 1.3 to 1.44 times the current there.
+     - High (trim_reach)
+     - Uncascoded DAC legs with drain-side switches, their common gate set
+       by a small loop so that every leg carries an exact fraction of the
+       untrimmed current whatever vbp; the untrimmed copy for the
+       followers and the cascode keeps 57 mV of margin at ss, 85 C
+       (circuit/bias.spice).
+     - Bias bench: steps within 0.008 LSB, range 0.684 to 1.502 at five
+       corners. Trim bench: reach 9.2 to 21.9% at four corners, -6.58%
+       at ss_1p08V_85C (code 31 gives 1.868 MHz at code 3). Oppoint bench
+       at trim 31 there (``make review``): every bias amplifier device
+       with 57 mV or more, but the unit tails 84 to 90 mV in triode at a
+       0.65 V input, so gm follows the current as I^0.4; the bias's
+       always-on switches (xswf, xrsw), its start-up detector and the
+       comparator's latch sit in triode by design. trim_reach is on the
+       pending list.
    * - K4
      - The CPU budget assumed a packing that the runs don't reach: the
        spec check's 12,400 CPU seconds took about 2,440 s of CI on eight
@@ -286,3 +335,17 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        took 1,377 s (1d493f0) and 1,424 s (41b0786), their spec checks
        116 and 127 CPU minutes. With the calibration's 45 CPU minutes the
        slower speed leaves CI only just inside 1,800 s.
+   * - K5
+     - With its own enable word, an input cell left at the thermometer
+       code in test mode pairs input unit 0 with every g2 unit, every pair
+       reads about 0.97, and the test-mode check passes while units 1 to
+       7 go unmeasured.
+     - Medium (testmode)
+     - The testmode post script fails unless, at the middle of step k,
+       exactly input_enable[k], pair_enable[k] and loop_enable[0] are high
+       and cal_enable is low.
+     - tests/test_post.py: the case input_thermometer (input unit 0 at
+       every step, pair units walking) fails with the step and the units
+       it saw, as do a calibration cell left on and an input word a step
+       behind. Testmode bench at tt (extracted array, co-simulated
+       controller): pair gain 0.96885 to 0.96888, sequence accepted.
