@@ -10,20 +10,23 @@ unit transconductors, and a code enables code+1 units in every cell through
 their bias gates, so that Gm/C follows the code while Q stays put and no
 switch sits in the signal path. Two Miller followers drive the 5 pF
 sampling loads. A test mode lets a production tester read the DC gain of
-every input and second-gyrator unit pair in turn.
+every input and second-gyrator unit pair in turn, and a start-up
+calibration against the clock trims the units' bias current.
 
 ::
 
                      +------------------------------ biquad ------------------------------+
                      |                                                                     |
      inp, inn ------>+--> [in] --> node 1 (C1 + lead) --> [g1] --> node 2 (C2 + lead) --+--+--> [follower] x2 --> outp, outn
-     (0.7 V CM,      |     ^         |      ^                                           |  |     (5 pF each)
-      1 kOhm)        |     |         +-[q]--+  damping                                  |  |
-                     |     +------------------------------- [g2] <----------------------+  |
-                     |   [cmfb 1] on node 1, [cmfb 2] on node 2, vref from inp and inn      |
-                     +---------------------------------------------------------------------+
-     ibias (10 uA PTAT) --> [bias] --> vbn, vbp, vbn_cmfb, vbn_follower
-     clk, test_en, code[2:0] --> [torgm_ctrl] --> pair_enable (in, g2), loop_enable (q, g1)
+     (0.7 V CM,      |            ^  |      ^                                           |  |     (5 pF each)
+      1 kOhm)        |   [cal] ---+  +-[q]--+  damping                                  |  |
+                     |     ^   +----------------------------- [g2] <--------------------+  |
+                     |     |   [cmfb 1] on node 1, [cmfb 2] on node 2, vref from inp, inn   |
+                     +-----|---------------------------------------------------------------+
+                           | stim_p, stim_n                             node 2 --> [comparator] --> decision
+     ibias (10 uA PTAT) --> [bias, 5-bit trim DAC] --> vbn, vbp, vbn_cmfb (trimmed), vbn_follower (untrimmed)
+     clk, test_en, cal_en, code[2:0], decision --> [torgm_ctrl] --> input_enable (in), pair_enable (g2),
+         loop_enable (q, g1), cal_enable and stim_p, stim_n (cal), strobe (comparator), trim[4:0] (bias), cal_done
 
 Ports
 -----
@@ -47,15 +50,22 @@ Ports
      - 10 uA PTAT bias current at 27 C, sunk by the IP's reference diode.
    * - clk
      - input
-     - 8 MHz clock. It runs the test-mode sequencer and is not used in
-       normal mode.
+     - 8 MHz clock. It runs the test-mode sequencer and the calibration,
+       and is not used in normal mode.
    * - code0, code1, code2
      - input
      - Cutoff code, (code+1) x 0.5 MHz. Static in normal mode.
    * - test_en
      - input
-     - Test mode when high. Asynchronous, and the controller's only reset
-       while low.
+     - Test mode when high. Asynchronous, and it clears the test-mode
+       sequencer while low. It has priority over cal_en.
+   * - cal_en
+     - input
+     - Start-up calibration when high. Asynchronous; while low the search
+       is cleared and the trim returns to its reset code.
+   * - cal_done
+     - output
+     - High from the end of the search until cal_en falls.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V.
@@ -95,10 +105,11 @@ Operating conditions
      - 432 uA at code 7, tt
      - sign-off run, extracted array
 
-Power-up. test_en must be held low for at least two clock cycles, with the
-clock running, after the supply is up. While test_en is low the
-synchroniser and the sequencer are cleared; a controller powered up with
-test_en high starts its sequence at an unknown unit. In normal mode the
+Power-up. test_en and cal_en must be held low for at least two clock
+cycles, with the clock running, after the supply is up. While test_en is
+low its synchroniser and the sequencer are cleared, and while cal_en is low
+the search is cleared and the trim and cal_done are reset; a controller
+powered up with test_en high starts its sequence at an unknown unit. In normal mode the
 enables are a decode of the code pins alone and need no clock. The filter's
 own start-up, from the supply ramp to the output common mode within 20 mV
 of the input's, takes at most 11.2 us (ss, -40 C).
@@ -106,11 +117,70 @@ of the input's, takes at most 11.2 us (ss, -40 C).
 Normal operation
 ----------------
 
-Both enable words are the thermometer code of code+1 units, so every cell
-has code+1 units on and the cutoff scales with the code. The cutoff is not
-trimmed. Over the five sign-off corners it spans -20% (ss, 1.08 V, 85 C)
+Every enable word is the thermometer code of code+1 units, so every cell
+has code+1 units on and the cutoff scales with the code. With cal_en low
+the cutoff is not trimmed. Over the five sign-off corners it spans -20% (ss, 1.08 V, 85 C)
 to +17% (ff, 1.32 V, -40 C) of its nominal value, inside the 25% window,
 and its ratio from code to code holds within 2.6% under mismatch.
+
+Calibration
+-----------
+
+Raise cal_en with the clock running, after test_en and cal_en have been
+low for two clock cycles. The controller takes cal_en through its own
+two-flop synchroniser and then sets code 3 in the damping and gyrator
+cells, turns the input cell off and switches on the calibration cell on
+node 1. Its four units take a square at clk/4 of about +-20 mV a side
+around vref, and the comparator on node 2 samples the sign of node 2 one
+clock after each leading stimulus edge, where a second-order lowpass at its
+cutoff crosses zero. A successive-approximation search sets the 5-bit trim
+of the units' bias current, twice, the second time with the stimulus and
+the decision inverted so that the comparator's offset cancels, and the
+trim is the rounded mean of the two. While the search runs every current
+is 1.042 times lower, which moves the lock from the quarter-point crossing
+(0.974 of the stimulus frequency for Q = 0.707) to the cutoff. cal_done
+rises 355 clocks after cal_en (44.35 us at 8 MHz, calibration bench at five
+corners), and the code's own enables return with the trim held. The input
+is ignored during the search. The calibrated cutoff is (code+1) x
+f_clk/16, so it follows the clock. With cal_en low the trim is at its
+reset code 12, within 1.8% of the untrimmed current (bias bench, five
+corners), and the filter keeps the untrimmed cutoff of the results below.
+test_en has priority, and test mode runs with the trim held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10
+
+   * - Calibration bench, extracted array
+     - tt
+     - ss, -40 C
+     - ff, 85 C
+     - ss, 85 C
+     - ff, -40 C
+   * - Trim found
+     - 15
+     - 21
+     - 11
+     - 27
+     - 5
+   * - Worst cutoff error over the codes
+     - 1.32%
+     - 0.23%
+     - 3.15% (code 0)
+     - 9.25% (code 7)
+     - 2.05%
+   * - Node 2 at 2 MHz
+     - 34.2 mV
+     - 31.6 mV
+     - 33.2 mV
+     - 51.8 mV
+     - 17.8 mV
+
+At ss, 1.08 V, 85 C the calibrated cutoff stays 6.7 to 9.3% low, outside
+the 5% row, because even the largest trim code leaves the code-3 cutoff at
+1.868 MHz there: the unit tails run out of headroom at 1.5 times their
+current, and Q at code 3 is 0.68. Both rows (cal_cutoff, trim_reach) are on
+the pending list.
 
 Test mode
 ---------
