@@ -917,3 +917,45 @@ node 2 with its input pair's gates alone, about 0.13 pF a side: fc_c3
 1.928 MHz and Q 0.697 to 0.713 (ac bench at tt). C2 was left as sized on
 the extracted array, because the calibration takes up the 1.9% and Q at
 code 3 stays within 1% of 0.707 at tt.
+
+Trim DAC legs copied from a diode
+---------------------------------
+
+Uncascoded NMOS legs mirrored from a diode at about 0.3 V missed their
+share by 5 to 10%, because an sg13_lv NMOS moves its current by 20 to 30%
+a volt of Vds even at L = 8 um, and the legs' drains sit at vbp, 0.37 to
+0.78 V over the corners. Fix: a 38-LSB replica of code 12 takes the
+untrimmed current, and a 0.1 uA amplifier sets the legs' common gate so
+that the replica's drain sits at vbp, so every leg is an exact fraction
+of the untrimmed current at every code. Without its 2 pF capacitor the
+loop oscillated near 2.3 MHz at ss, 85 C and ff, -40 C, and a three-device
+start-up leaves its all-off state. The bias bench reads steps within 0.008
+LSB and a range of 0.684 to 1.502 at five corners (schematic).
+
+The untrimmed branch keeps the cascoded quarter copy of the reference, now
+into a larger weak-inversion PMOS diode, so its cascode keeps 57 mV of
+margin at ss, 1.08 V, 85 C where it had -146 mV. The reset code 12 there
+gives 1.8% more current than the old bias, whose cascode was in triode,
+and 0.5 to 0.6% more at the other corners (bias bench); the followers,
+fed from the same branch, move alike.
+
+Trim short of the cutoff at the slow and hot corner
+---------------------------------------------------
+
+The calibration bench at ss_1p08V_85C found trim 27 and a calibrated
+cutoff 8.49% low at code 3 and 9.25% low at code 7, where the other four
+corners land within 0.23 to 3.15%. The trim bench shows why: even code 31
+gives only 1.868 MHz at code 3 there (1.5 times the current for 18% more
+cutoff), so no search result can reach the nominal 2 MHz. The oppoint
+bench at trim 31 at that corner puts the unit tails (3 by 8 um) 84 to 90 mV
+into triode with the input at 0.65 V, so gm grows only as I^0.4 there. The
+same exponent shrinks the harmonic correction's 4.2% of current to about
+1.7% of gm, against the 2.6% it must give, and Q at code 3 is 0.68, which
+puts the -3 dB point at about 0.954 of f0 (the error budget's Q term).
+
+Tried: the DAC's top raised to 1.7 times the current (ibias 13% up at
+trim 31 in the trim bench) gave 1.914 MHz, still 4.3% short. The fix lies
+in the units, a tail with more headroom at 1.5 times its current, and in Q
+at code 3 within 2% of 0.707, which are the next step of the work order
+and change the drawn array. trim_reach and cal_cutoff stay on the pending
+list with these attempts.
