@@ -10,9 +10,10 @@ vdd vdd 0 {vdd}
 
 * differential input, half each way about the common mode
 * Rising clock edges start at 20 ns + k 125 ns. The strobe passes at edges
-* 1, 5, 9 and 13 with -1, +1, -1 and +1 mV in, and at every edge from 16 on while the
-* input ramps from -7.5 to +7.5 mV, 1 mV a strobe. The control section then
-* runs two finer ramps, each across the step where the decision turned to 1.
+* 1, 5, 9 and 13 with -1, +1, -1 and +1 mV in, and at every edge from 16 on
+* while the input ramps from -7.5 to +7.5 mV, 1 mV a strobe. The control
+* section then runs two finer ramps, each across the step where the decision
+* turned to 1.
 * Each level step overshoots to three times the level for 95 ns, about ln 2 of
 * node 2's time constant here (105 ns at ff_1p32V_m40C to 150 ns at
 * ss_1p08V_m40C), so that the input has settled to within 0.02 mV at the
@@ -30,7 +31,8 @@ vcmsrc cm 0 {vcm}
 esp srcp cm diff 0 0.5
 esn srcn cm diff 0 -0.5
 
-* node 2 as the comparator sees it: 16 kOhm, 1/(4 gu) at code 3, and C2 a side
+* node 2 as the comparator sees it: 16 kOhm, 1/(4 gu), which is node 2's
+* resistance at code 3, and C2 a side
 xrp srcp inp 0 rppd w=1u l=61.5u
 xcp inp 0 cap_cmim w=68u l=68u
 xrn srcn inn 0 rppd w=1u l=61.5u
@@ -56,13 +58,14 @@ xdut inp inn strobe decision vdd 0 comparator
 * the controller's input that takes the decision
 xload taken decision vdd 0 sg13g2_buf_1
 
-* The time step is held to 10 ns: with longer steps between clock edges the
-* set-reset latch at times flipped by itself in ngspice.
-* reltol = 3e-4 takes a quarter fewer iterations than 1e-4. On the first
+* The time step is held to 10 ns, because with longer steps between clock
+* edges ngspice at times flipped the set-reset latch by itself (mismatch
+* sample 3 at ss_1p08V_m40C).
+* reltol = 3e-4 takes a quarter fewer iterations than 1e-4, and on the first
 * three mismatch samples at ss_1p08V_m40C its offsets came within 0.06 mV of
-* runs at 1e-5.
-* At ngspice's default of 1e-3 the latch at times did not regenerate from a
-* few tenths of a millivolt and read the wrong way.
+* runs at 1e-5. At ngspice's default of 1e-3 an earlier cut of the latch at
+* times did not regenerate from a few tenths of a millivolt and read the
+* wrong way.
 .option reltol=3e-4
 
 .control

@@ -7,11 +7,12 @@ xip sp inp tail vss sg13_lv_nmos w=40u l=2u ng=8
 xin sn inn tail vss sg13_lv_nmos w=40u l=2u ng=8
 
 * tail switch, weak on purpose
-* With a strong tail the pair's channel formed at once, and the drains' share
-* of its charge lifted sp and sn above vdd. The pair then left saturation
-* early, and the latch pair's threshold mismatch reached the input nearly
-* undivided. This tail lets the pair integrate, at the cost of a slower
-* decision.
+* With a strong tail (w = 10u, l = 0.5u) the pair's channel formed at once,
+* and the drains' share of its charge lifted sp and sn above vdd. The pair
+* then left saturation early, and a threshold step on one latch NMOS reached
+* the input at 0.56 of its size. With this tail the pair integrates first and
+* that share is 0.13, at the cost of a slower decision (5 mV steps on one
+* gate at ss_1p08V_m40C).
 xtail tail strobe vss vss sg13_lv_nmos w=0.5u l=2u
 
 * cross-coupled pairs
