@@ -30,8 +30,11 @@ rsn sn inn 1k
 
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
-* ngspice's default reltol; 1e-4 read the same gains within 3e-5 at tt
-.option reltol=1e-3
+* ngspice's default reltol (1e-4 read the same gains within 3e-5 at tt), with
+* the calibration deck's truncation and charge tolerances: at ff, 85 C the
+* default ones rejected a step after the first falling clock edge, which the
+* co-simulation's Icarus interface reports as an error.
+.option reltol=1e-3 trtol=20 chgtol=1e-13
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(vdd)
