@@ -959,3 +959,46 @@ in the units, a tail with more headroom at 1.5 times its current, and in Q
 at code 3 within 2% of 0.707, which are the next step of the work order
 and change the drawn array. trim_reach and cal_cutoff stay on the pending
 list with these attempts.
+
+CI time with the calibration
+----------------------------
+
+The first clean-clone ``.ci/run`` with the calibration (5ee603f) took
+2,786 s, its spec check 2,142 s for about 19,700 CPU seconds of run
+folders, against 6,308 CPU seconds before. By bench, in CPU seconds a run
+(run folders' spans):
+
+===========  ====  ======  ==========================================
+Bench        Runs  Mean    Note
+===========  ====  ======  ==========================================
+testmode     5     1,027   61 before; see below
+calibration  5     807     transient about 650, then the ac analysis
+supply       1     820     195 before; the routed controller, 342 cells
+startup      5     289     251 before
+mismatch     40    125     64 before
+function     5     129     101 before
+ac           5     123     59 before
+comparator   45    13
+unit         40    12
+cmfb         5     67
+hd3          5     55
+trim         5     44
+===========  ====  ======  ==========================================
+
+The testmode runs took 17 minutes each, against one before. At ff, 85 C
+the run printed two time-reversal errors of the co-simulation at the first
+falling clock edge, so signoff dropped its figure, and with it the damping
+fault's judgement. With the calibration deck's ``trtol=20 chgtol=1e-13``
+the testmode run at ff, 85 C took 67 s and read 0.961 with no reversal
+(``signoff sim ... testmode --corner ff_1p32V_85C``, after that CI). The
+whole-circuit AC decks and mismatch samples grew with the bias block's
+replica loop, the calibration cell and the comparator, although the
+controller's stand-in took back what the routed controller had added; the
+supply bench keeps the routed controller with its clock.
+
+With testmode at about 70 s a run, the spec check would hold about 285 CPU
+minutes, still about twice what thirty minutes fit. The calibration bench
+alone is 67 CPU minutes, against the 35 of its budget, and its transient
+cannot be split. What remains to win back: the mismatch samples' operating
+points (now 125 s a sample), the calibration transient's time points at the
+comparator's regeneration, and the supply bench's routed controller.
