@@ -197,20 +197,19 @@ controller and its benches are described in doc/logic.rst.
 Results
 -------
 
-The table holds the figures of the full sign-off run that CI makes,
-``signoff run signoff/torgm.toml`` on a clean clone, over the five corners
-of the locked limits (tt at 1.20 V and 27 C; ss at 1.08 V with wcs
-passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
+The table holds the figures of the full sign-off run of the first
+clean-clone ``.ci/run`` with the start-up calibration (5ee603f), over the
+five corners of the locked limits (tt at 1.20 V and 27 C; ss at 1.08 V with
+wcs passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
 -40 C). "Extracted array" means that the four gm_array instances are the
-drawn array, extracted with capacitance by signoff, while bias, cmfb and
-the followers are their schematics and the controller is the transistors
-of its routed netlist. "Schematic" means schematics throughout, and
-"model" marks figures of the Python model. The figures are from the
-clean-clone CI of the revision that cut the bench times (design notes, CI
-back within 30 minutes). The whole-circuit decks hold the clock pin low,
-where the controller's flops are in reset and its decode sets the units,
-except the supply bench, which runs it with the 8 MHz clock, and the
-testmode bench, which clocks a co-simulated controller.
+drawn array, extracted with capacitance by signoff, while the other blocks
+are their schematics. The decks that hold the clock pin low run the
+controller's normal-mode stand-in on kit cells; the supply bench runs the
+transistors of its routed netlist with the 8 MHz clock, and the testmode
+and calibration benches clock its gate-level netlist co-simulated in
+Icarus. "Schematic" means schematics throughout, and "model" marks figures
+of the Python model. Rows marked "run by hand" come from ``signoff sim`` of
+the same bench after that CI.
 
 .. list-table::
    :header-rows: 1
@@ -230,37 +229,37 @@ testmode bench, which clocks a co-simulated controller.
      - met
    * - Rejection of 8 MHz against 200 kHz, code 3 (function)
      - at least 18 dB
-     - 22.7 dB
+     - 22.8 dB
      - ff, -40 C
      - extracted array
      - met
-   * - Cutoff, code 0
+   * - Cutoff, code 0, untrimmed
      - 0.375 to 0.625 MHz
-     - 0.402 MHz (0.578 at ff, -40 C)
+     - 0.399 MHz (0.568 at ff, -40 C)
      - ss, 85 C
      - extracted array
      - met, outside the 12% stretch at ss, 85 C and ff, -40 C
-   * - Cutoff, code 7
+   * - Cutoff, code 7, untrimmed
      - 3.0 to 5.0 MHz
-     - 3.196 MHz (4.694 at ff, -40 C)
+     - 3.169 MHz (4.615 at ff, -40 C)
      - ss, 85 C
      - extracted array
      - met, outside the 12% stretch at ss, 85 C and ff, -40 C
    * - Q, every code
      - 0.601 to 0.813
-     - 0.738 (least 0.677)
-     - ff, -40 C
+     - 0.672 (greatest 0.731)
+     - ss, 85 C
      - extracted array
      - met
    * - Cutoff ratio error, codes 0 to 6, 40 samples
      - at most 5%
-     - 2.58%
-     - ss, -40 C, sample 9
+     - 99.4% in sample 12, code 4, whose operating point failed; 2.62% in the other 39
+     - ss, -40 C
      - extracted array
-     - met
+     - pending
    * - Samples with offset within 15 mV
      - at least 95%
-     - 97.5% (39 of 40; sample 15 reads 16.0 mV, rms 5.4 mV)
+     - 100%
      - ss, -40 C
      - extracted array
      - met
@@ -290,40 +289,40 @@ testmode bench, which clocks a co-simulated controller.
      - met
    * - Supply current, code 7
      - at most 500 uA
-     - 432 uA
+     - 458 uA
      - tt
      - extracted array
      - met
    * - Test-mode pair gain, controller co-simulated
      - 0.9 to 1.1
-     - 0.958 (greatest 0.971)
-     - ss, 85 C
+     - no figure at ff, 85 C in that CI (see the design notes); 0.961 there run by hand after the deck's fix, 0.969 at tt
+     - ff, 85 C
      - extracted array
-     - met
+     - met where measured
    * - Common-mode loop phase margin, codes 0 and 7
      - at least 55 deg
-     - 62.8 deg
+     - 69.3 deg
      - ff, -40 C
      - extracted array
      - met
    * - Start-up to output common mode within 20 mV
      - at most 20 us
-     - 11.2 us
+     - not settled by 24 us at ss, -40 C; met at the other four corners
      - ss, -40 C
      - extracted array
-     - met
+     - pending
    * - Model cutoff against the transistors, every code (model_cutoff)
      - at most 5%
-     - 1.60%
-     - ff, 85 C
+     - no figure in that CI (the model bench lacked the new cells)
+     -
      - model against extracted array
-     - met
+     - open
    * - Model cutoff against the schematic, every code
      - at most 5%
-     - 1.55%
-     - ff, 85 C
+     - no figure in that CI
+     -
      - model against schematic
-     - met
+     - open
    * - Controller bench mismatches (logic_bench)
      - 0
      - 0
@@ -344,7 +343,7 @@ testmode bench, which clocks a co-simulated controller.
      - met
    * - Controller worst slack, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 0.280 ns slow, 0.090 ns fast
+     - 0.308 ns slow, 0.100 ns fast
      - one run
      - routed layout, extracted by OpenRCX
      - met
@@ -355,15 +354,59 @@ testmode bench, which clocks a co-simulated controller.
      - extracted array
      - met
 
-The stretch row unit_gm_spread reads 0.603% against its 0.6% budget, and
+The project's own calibration rows, in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 20 12 18 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner of the worst
+     - Netlist
+     - Status
+   * - Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff)
+     - at most 5%
+     - 9.25% (code 7); 0.23 to 3.15% at the other corners
+     - ss, 85 C
+     - extracted array, controller co-simulated
+     - pending
+   * - Calibration time, cal_en to cal_done (cal_time)
+     - at most 60 us
+     - 44.35 us
+     - every corner
+     - extracted array, controller co-simulated
+     - met
+   * - Trim reach beyond 2 MHz at code 3 (trim_reach)
+     - at least 5%
+     - -6.58%; 9.2 to 21.9% at the other corners
+     - ss, 85 C
+     - extracted array
+     - pending
+   * - Comparator decision at +-1 mV within one strobe (comparator_sign)
+     - 1
+     - 1
+     - every corner
+     - schematic
+     - met
+   * - Comparator offset sigma, 40 samples (comparator_offset)
+     - at most 1 mV
+     - 0.606 mV
+     - ss, -40 C
+     - schematic
+     - met
+
+The stretch row unit_gm_spread reads 0.509% against its 0.6% budget, and
 the 12% stretch rows of the cutoff are missed at ss, 85 C and ff, -40 C;
-stretch rows gate nothing. The differential offset at code 0 has an rms of
-5.4 mV over the 40 samples, against the 5.8 mV of the budget. The four
-planted faults (damping cell uncrossed, unit tail at half width, dummy-pair
-gate on the wrong input, thermometer decode one unit short) are caught by
-testmode, cutoff_c7, the array's LVS and logic_bench. The flow bench
-also counts 15 violations of the KLayout density rules for the whole chip
-and for 800 um windows, which a 96 um block can't meet alone. They are
+stretch rows gate nothing. Of the five planted faults, four were caught in
+that run (unit tail at half width by cutoff_c7, dummy-pair gate on the
+wrong input by the array's LVS, thermometer decode one unit short by
+logic_bench, comparator inputs crossed by comparator_sign); the damping
+cell uncrossed could not be judged, as the testmode row had no figure at
+ff, 85 C without the fault. The flow bench
+also counts 14 violations of the KLayout density rules for the whole chip
+and for 800 um windows, which a block of this size can't meet alone. They are
 printed as flow.drc_density_violations with no limit and are left to the
 chip's fill.
 
