@@ -100,9 +100,9 @@ Operating conditions
      - 7.77 uA at -40 C, 11.93 uA at 85 C
    * - Clock
      - 8 MHz
-     - test mode
+     - test mode and calibration
    * - Supply current
-     - 432 uA at code 7, tt
+     - 458 uA at code 7, tt
      - sign-off run, extracted array
 
 Power-up. test_en and cal_en must be held low for at least two clock
@@ -112,7 +112,9 @@ the search is cleared and the trim and cal_done are reset; a controller
 powered up with test_en high starts its sequence at an unknown unit. In normal mode the
 enables are a decode of the code pins alone and need no clock. The filter's
 own start-up, from the supply ramp to the output common mode within 20 mV
-of the input's, takes at most 11.2 us (ss, -40 C).
+of the input's, is met at four corners, and at ss, 1.08 V, -40 C the output
+common mode still creeps at the end of the bench's 24 us (on the pending
+list).
 
 Normal operation
 ----------------
