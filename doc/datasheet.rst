@@ -297,10 +297,10 @@ the same bench after that CI.
      - met
    * - Test-mode pair gain, controller co-simulated
      - 0.9 to 1.1
-     - no figure at ff, 85 C in that CI (see the design notes); 0.961 there run by hand after the deck's fix, 0.969 at tt
-     - ff, 85 C
+     - 0.958 (greatest 0.971), five corners run by hand after the deck's fix; no figure at ff, 85 C in that CI (design notes)
+     - ss, 85 C
      - extracted array
-     - met where measured
+     - met
    * - Common-mode loop phase margin, codes 0 and 7
      - at least 55 deg
      - 69.3 deg
@@ -315,16 +315,16 @@ the same bench after that CI.
      - pending
    * - Model cutoff against the transistors, every code (model_cutoff)
      - at most 5%
-     - no figure in that CI (the model bench lacked the new cells)
-     -
+     - 0.47% at tt, run by hand; no figure in that CI (the model bench lacked the new cells)
+     - tt
      - model against extracted array
-     - open
+     - met at tt
    * - Model cutoff against the schematic, every code
      - at most 5%
-     - no figure in that CI
-     -
+     - 0.44% at tt, run by hand
+     - tt
      - model against schematic
-     - open
+     - met at tt
    * - Controller bench mismatches (logic_bench)
      - 0
      - 0

@@ -85,11 +85,11 @@ sweeps.
 | Follower bandwidth | at least 12 MHz | 33.4 MHz | ss, 85 C | schematic | met |
 | Output noise, code 7, to 4 MHz (.noise estimate) | at most 300 uV | 107 uV | tt | extracted array | met |
 | Supply current, code 7 | at most 500 uA | 458 uA | tt | extracted array | met |
-| Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | no figure at ff, 85 C in that CI (see the design notes); 0.961 there run by hand after the deck's fix, 0.969 at tt | ff, 85 C | extracted array | met where measured |
+| Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971), five corners run by hand after the deck's fix; no figure at ff, 85 C in that CI (design notes) | ss, 85 C | extracted array | met |
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 69.3 deg | ff, -40 C | extracted array | met |
 | Start-up to output common mode within 20 mV | at most 20 us | not settled by 24 us at ss, -40 C; met at the other four corners | ss, -40 C | extracted array | pending |
-| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | no figure in that CI (the model bench lacked the new cells) | | model against extracted array | open |
-| Model cutoff against the schematic, every code | at most 5% | no figure in that CI | | model against schematic | open |
+| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 0.47% at tt, run by hand; no figure in that CI (the model bench lacked the new cells) | tt | model against extracted array | met at tt |
+| Model cutoff against the schematic, every code | at most 5% | 0.44% at tt, run by hand | tt | model against schematic | met at tt |
 | Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | RTL and routed netlist in Icarus | met |
 | Controller route and DRC violations after the stock flow | 0 | 0 | one run | routed layout | met |
