@@ -334,7 +334,15 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        later clean-clone runs of the same benches, on a slower machine,
        took 1,377 s (1d493f0) and 1,424 s (41b0786), their spec checks
        116 and 127 CPU minutes. With the calibration's 45 CPU minutes the
-       slower speed leaves CI only just inside 1,800 s.
+       slower speed leaves CI only just inside 1,800 s. With the
+       calibration built, the clean-clone run of 5ee603f took 2,786 s,
+       its spec check about 330 CPU minutes, over the aim: the routed
+       controller (342 cells) was taken out of the AC and DC decks by a
+       normal-mode stand-in, but the testmode runs (17 minutes each before
+       their tolerances were set as the calibration's), the calibration
+       transient (about 11 minutes a corner) and the heavier mismatch
+       samples are not yet won back (design notes, CI time with the
+       calibration). Open.
    * - K5
      - With its own enable word, an input cell left at the thermometer
        code in test mode pairs input unit 0 with every g2 unit, every pair
