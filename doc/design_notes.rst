@@ -1002,3 +1002,21 @@ alone is 67 CPU minutes, against the 35 of its budget, and its transient
 cannot be split. What remains to win back: the mismatch samples' operating
 points (now 125 s a sample), the calibration transient's time points at the
 comparator's regeneration, and the supply bench's routed controller.
+
+Followers starved after a supply ramp at ss, -40 C
+--------------------------------------------------
+
+In the first CI with the calibration the startup bench at ss_1p08V_m40C
+never settled: after the supply ramp the output common mode crossed the
+input's at about 14 us and crept on to 36 mV (code 0) and 77 mV (code 7)
+above it by the end of the 24 us record. A probe of the same deck showed
+node 2's common mode settled by 10 us, while vbn_follower sank from 0.244 V
+at 10 us to 0.161 V at 24 us. The bias block's untrimmed branch took its
+cascode gate from xcasp, a mirror of its own diode vbu, so the branch
+biased itself and drifted towards its state near zero current, taking the
+followers' bias with it. Fix: xcasp mirrors the vbp diode again (unit-load
+geometry, as before the trim), so the loop closes through the trimmed
+lines. The same probe then settled the output within 0.5 mV by 12 us with
+vbn_follower at 0.459 V, and the startup bench read 6.4 to 9.9 us at the
+other four corners. The bias bench then read steps within 0.021 LSB and a
+harmonic ratio of 1.0436.
