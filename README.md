@@ -149,7 +149,7 @@ notes, CI time with the calibration, break it down. Longer runs stay outside CI 
 | `make model_sweep` | the model over tt, ss and ff, 1.08 to 1.32 V, -40 to 85 C (27 points) | doc/model_sweep_table.rst |
 | `make sweeps`, then `make plotdeps sweep_plots` | HD3 against amplitude, test-mode gains over 40 samples, the response at every code at five corners, the noise density | doc/sweeps.rst, doc/sweeps/ |
 | `make crossings` | each block's shortest bench at the corners between the locked ones | doc/design_notes.rst |
-| `make review` | the unit bench at five corners and 40 samples, the oppoint bench at both slow corners | doc/design_review.rst |
+| `make review` | the unit bench at five corners and 40 samples, the oppoint bench at both slow corners and at ss, 85 C with the largest trim code | doc/design_review.rst |
 | `make logic_bench` | the controller's testbenches alone | doc/logic.rst |
 | `make gmid` | the gm/ID tables used for sizing | build/gmid |
 
@@ -160,8 +160,8 @@ notes, CI time with the calibration, break it down. Longer runs stay outside CI 
 | rtl/ | torgm_ctrl in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration for torgm_ctrl and the script that runs it (doc/flow.rst) |
 | model/ | the Python model of the biquad and the model bench with its block-run decks |
-| scripts/ | the scripts that read torgm_ctrl's routed netlist and finish it as a SPICE subcircuit, the model sweep's corners and tables, and the sweeps' tables and plots |
-| benches/ | one ngspice deck a bench, benches/post/ with the measurement scripts, benches/logic/ with the controller's testbenches, and the flow bench (flow.py) |
+| scripts/ | the scripts that read torgm_ctrl's routed netlist and finish it as a SPICE subcircuit, write the benches' tops (bench_tops.py), the model sweep's corners and tables, and the sweeps' tables and plots |
+| benches/ | one ngspice deck a bench, benches/post/ with the measurement scripts, benches/logic/ with the controller's testbenches, the flow bench (flow.py), the calibration bench (calibration.py with its decks in benches/calibration/), the controller's co-simulated wrapper and its normal-mode stand-in |
 | sizing/ | the gm/ID sweep deck |
 | signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
 | review/ | the crossings' and the model sweep's configurations, which CI does not run |
