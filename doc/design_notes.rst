@@ -1019,4 +1019,7 @@ geometry, as before the trim), so the loop closes through the trimmed
 lines. The same probe then settled the output within 0.5 mV by 12 us with
 vbn_follower at 0.459 V, and the startup bench read 6.4 to 9.9 us at the
 other four corners. The bias bench then read steps within 0.021 LSB and a
-harmonic ratio of 1.0436.
+harmonic ratio of 1.0436. At ss_1p08V_m40C, though, the operating point of
+the run that holds node 2 at the supply rail at code 0 now fails every
+stepping method and the transient fallback, so the startup row has no
+figure there and stays on the pending list.
