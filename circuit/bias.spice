@@ -18,14 +18,9 @@ xpn n1 ibias vss vss sg13_lv_nmos w=3u l=8u
 xpnc vbu vcasc n1 vss sg13_lv_nmos w=8u l=1u
 xpu vbu vbu vdd vdd sg13_lv_pmos w=12u l=8u m=4
 
-* cascode gate, 2.5 uA at code 12 into a quarter-width copy of a reference
-* device, from the vbp diode
-* Fed from vbu, the branch biased its own cascode and had a state near zero
-* current: after a supply ramp at ss, 1.08 V, -40 C vbn_follower sank to
-* 0.16 V by 24 us and the followers starved (startup bench). From vbp the
-* loop closes through the trimmed lines, which settle by 10 us.
+* cascode gate, 2.5 uA into a quarter-width copy of a reference device
 xcasd vcasc vcasc vss vss sg13_lv_nmos w=0.75u l=8u
-xcasp vcasc vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
+xcasp vcasc vbu vdd vdd sg13_lv_pmos w=12u l=8u m=4
 
 * followers' bias, 10 uA into the diode they scale from, before the trim
 xfp vbn_follower vbu vdd vdd sg13_lv_pmos w=12u l=8u m=16

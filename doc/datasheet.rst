@@ -309,7 +309,7 @@ the same bench after that CI.
      - met
    * - Start-up to output common mode within 20 mV
      - at most 20 us
-     - not settled by 24 us at ss, -40 C; met at the other four corners. After the bias fix of the design notes, 6.4 to 9.9 us at four corners by hand, and at ss, -40 C one held-node run's operating point fails
+     - not settled by 24 us at ss, -40 C (the followers' bias drifts, design notes); at most 9.7 us at the other four corners
      - ss, -40 C
      - extracted array
      - pending

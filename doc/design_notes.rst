@@ -1011,15 +1011,19 @@ never settled: after the supply ramp the output common mode crossed the
 input's at about 14 us and crept on to 36 mV (code 0) and 77 mV (code 7)
 above it by the end of the 24 us record. A probe of the same deck showed
 node 2's common mode settled by 10 us, while vbn_follower sank from 0.244 V
-at 10 us to 0.161 V at 24 us. The bias block's untrimmed branch took its
+at 10 us to 0.161 V at 24 us. The bias block's untrimmed branch takes its
 cascode gate from xcasp, a mirror of its own diode vbu, so the branch
-biased itself and drifted towards its state near zero current, taking the
-followers' bias with it. Fix: xcasp mirrors the vbp diode again (unit-load
-geometry, as before the trim), so the loop closes through the trimmed
-lines. The same probe then settled the output within 0.5 mV by 12 us with
-vbn_follower at 0.459 V, and the startup bench read 6.4 to 9.9 us at the
-other four corners. The bias bench then read steps within 0.021 LSB and a
-harmonic ratio of 1.0436. At ss_1p08V_m40C, though, the operating point of
-the run that holds node 2 at the supply rail at code 0 now fails every
-stepping method and the transient fallback, so the startup row has no
-figure there and stays on the pending list.
+biases itself and drifts towards its state near zero current, taking the
+followers' bias with it.
+
+Tried: xcasp mirroring the vbp diode again (unit-load geometry, as before
+the trim), so that the loop closes through the trimmed lines. The same
+probe then settled the output within 0.5 mV by 12 us with vbn_follower at
+0.459 V, and the startup bench read 6.4 to 9.9 us at the other four
+corners. But the operating point of the startup run that holds node 2 at
+the supply rail at code 0 then failed every stepping method at
+ss_1p08V_m40C, and every mismatch sample of the next CI (stopped after 15
+samples) fell back to a transient operating point in three of its codes,
+which is how sample 12 had read 99% before. The change was taken back. The
+branch needs a cascode bias of its own that neither comes from vbu nor
+closes a loop through the DAC, and the row stays on the pending list.

@@ -87,7 +87,7 @@ sweeps.
 | Supply current, code 7 | at most 500 uA | 458 uA | tt | extracted array | met |
 | Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971), five corners run by hand after the deck's fix; no figure at ff, 85 C in that CI (design notes) | ss, 85 C | extracted array | met |
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 69.3 deg | ff, -40 C | extracted array | met |
-| Start-up to output common mode within 20 mV | at most 20 us | not settled by 24 us at ss, -40 C; met at the other four corners. After the bias fix of the design notes, 6.4 to 9.9 us at four corners by hand, and at ss, -40 C one held-node run's operating point fails | ss, -40 C | extracted array | pending |
+| Start-up to output common mode within 20 mV | at most 20 us | not settled by 24 us at ss, -40 C (the followers' bias drifts, design notes); at most 9.7 us at the other four corners | ss, -40 C | extracted array | pending |
 | Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 0.47% at tt, run by hand; no figure in that CI (the model bench lacked the new cells) | tt | model against extracted array | met at tt |
 | Model cutoff against the schematic, every code | at most 5% | 0.44% at tt, run by hand | tt | model against schematic | met at tt |
 | Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
