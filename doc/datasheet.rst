@@ -315,16 +315,16 @@ the same bench after that CI.
      - pending
    * - Model cutoff against the transistors, every code (model_cutoff)
      - at most 5%
-     - 0.47% at tt, run by hand; no figure in that CI (the model bench lacked the new cells)
-     - tt
+     - 2.04%, five corners run by hand; no figure in that CI (the model bench lacked the new cells)
+     - ff, 85 C
      - model against extracted array
-     - met at tt
+     - met
    * - Model cutoff against the schematic, every code
      - at most 5%
-     - 0.44% at tt, run by hand
-     - tt
+     - 1.94%, five corners run by hand
+     - ff, 85 C
      - model against schematic
-     - met at tt
+     - met
    * - Controller bench mismatches (logic_bench)
      - 0
      - 0

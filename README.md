@@ -88,8 +88,8 @@ sweeps.
 | Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971), five corners run by hand after the deck's fix; no figure at ff, 85 C in that CI (design notes) | ss, 85 C | extracted array | met |
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 69.3 deg | ff, -40 C | extracted array | met |
 | Start-up to output common mode within 20 mV | at most 20 us | not settled by 24 us at ss, -40 C (the followers' bias drifts, design notes); at most 9.7 us at the other four corners | ss, -40 C | extracted array | pending |
-| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 0.47% at tt, run by hand; no figure in that CI (the model bench lacked the new cells) | tt | model against extracted array | met at tt |
-| Model cutoff against the schematic, every code | at most 5% | 0.44% at tt, run by hand | tt | model against schematic | met at tt |
+| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 2.04%, five corners run by hand; no figure in that CI (the model bench lacked the new cells) | ff, 85 C | model against extracted array | met |
+| Model cutoff against the schematic, every code | at most 5% | 1.94%, five corners run by hand | ff, 85 C | model against schematic | met |
 | Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | RTL and routed netlist in Icarus | met |
 | Controller route and DRC violations after the stock flow | 0 | 0 | one run | routed layout | met |
