@@ -50,15 +50,18 @@ FIRST_EDGE = 20e-9
 EDGE_SPREAD = 0.5e-9
 
 
+def at_level(time, signal, level, index):
+    """Interpolated times at which signal meets level between samples index - 1 and index."""
+    before, after = signal[index - 1], signal[index]
+    return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+
+
 def rising(time, signal, level, after=0.0):
     """First time after `after` at which signal crosses level upwards, interpolated."""
     above = signal >= level
-    for index in range(1, time.size):
-        if time[index] > after and above[index] and not above[index - 1]:
-            t0, t1 = time[index - 1], time[index]
-            v0, v1 = signal[index - 1], signal[index]
-            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return None
+    index = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    index = index[time[index] > after]
+    return float(at_level(time, signal, level, index[0])) if index.size else None
 
 
 def logic_level(value, rail, name):
@@ -73,9 +76,7 @@ def logic_level(value, rail, name):
 def crossings(time, signal, level):
     """Interpolated times at which signal crosses level, either way."""
     above = signal >= level
-    index = np.flatnonzero(above[1:] != above[:-1]) + 1
-    before, after = signal[index - 1], signal[index]
-    return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+    return at_level(time, signal, level, np.flatnonzero(above[1:] != above[:-1]) + 1)
 
 
 def edge_spread(time, signals_by_name, rail, clock=CLOCK):
