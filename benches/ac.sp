@@ -23,8 +23,11 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * |H(f90)|/|H(0)| of node 2, where f90 is the frequency at -90 degrees.
 * The first Newton attempt from zero never converged on this circuit, so the
 * operating point starts with gmin stepping. KLU factors the matrix faster
-* than Sparse here and gives the same figures.
-.option noopiter klu
+* than Sparse here and gives the same figures. gmin falls by 3 a step rather
+* than ngspice's 10, so fewer steps fail: the eight codes took 3,550 Newton
+* iterations at tt in place of 6,010, and 2,874 in place of 4,044 at ff,
+* 1.32 V, 85 C, with the same cutoffs.
+.option noopiter klu gminfactor=3
 .control
 save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n)
 * The code pins are switched with alter, which keeps the circuit loaded.

@@ -29,7 +29,8 @@ CLOCK = 8e6
 STIMULUS = CLOCK / 4
 CODES = range(8)
 TRIM_BITS = 5
-STOP = 50e-6
+# the row's limit on the search time and a little more
+STOP = 61e-6
 
 # A logic level counts as high above 0.8 and as low below 0.2 of the supply.
 HIGH, LOW = 0.8, 0.2

@@ -1027,3 +1027,39 @@ samples) fell back to a transient operating point in three of its codes,
 which is how sample 12 had read 99% before. The change was taken back. The
 branch needs a cascode bias of its own that neither comes from vbu nor
 closes a loop through the DAC, and the row stays on the pending list.
+
+Operating points that fold at the trim loop
+-------------------------------------------
+
+Mismatch sample 12 read a 99.4% ratio error at code 4 in the first CI with
+the calibration: its operating point failed every stepping method and fell
+back to a transient operating point, which left the untrimmed branch near
+zero current and the cutoff at 13 kHz. The singular matrix that ngspice
+named at the calibration cell's upper tap comes from true gmin stepping and
+shows at its first step on every run, so it did not point at the cause.
+A trace of the dynamic gmin steps (``set ngdebug``) did. While the
+stepping conductance still outweighs the error amplifier's 0.1 uA, the
+trim loop follows its starved state: vdac low, the legs and the replica
+off, xpm's current through the 500 kOhm xrd holding vrep at vdd, the pair
+starved. Near 2.4e-8 S the start-up wins and that branch ends, so Newton
+must jump to the regulated state. Every operating point of the whole
+circuit retries there, and in sample 12 at code 4 the step landed on the
+fold. With vdac held by an ideal source, a probe only, the same operating
+point took 480 Newton iterations instead of 959, so the fold also explains
+why the mismatch samples doubled in time with the calibration.
+
+The decks that start their operating point with gmin stepping now divide
+gmin by 3 a step rather than ngspice's 10. Fewer steps fail: over the ac
+bench's eight codes 3,550 Newton iterations in place of 6,010 at tt and
+2,874 in place of 4,044 at ff, 1.32 V, 85 C, with the same cutoffs, and
+6,592 in place of 7,812 over mismatch sample 1. Sample 12 then converged at
+every code (worst ratio error 2.13%, code 4 0.70%). That is a different
+path past the fold, not its removal: in the same deck a 1 GOhm probe on
+the calibration cell's sink, its unit tails or the comparator's tail each
+slipped past it as well. Variants of the loop tried
+on the bias block alone (a pull-up on vdac in place of the start-up, a
+follower start-up from vrep, a shorter xrd, a third pair input on vbu)
+moved the fold or left the all-off state as a solution at zero gmin. What
+should remove it is an amplifier whose inputs can't starve together, for
+example a complementary pair that still sees vrep above vbp in the
+starved state, with a fresh stability check. That is not built yet.

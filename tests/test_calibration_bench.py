@@ -30,15 +30,16 @@ def square(time, period, delay, first, last):
 
 
 def write_record(path, trim=21, amplitude=0.03, done_at=DONE, trim_level=None, drop=None,
-                 late_strobe=0.0):
+                 late_strobe=0.0, stop=50e-6):
     """A search record: cal_en at START, cal_done at done_at, node 2 a 2 MHz sine, the
     stimulus and strobe edges 1.2 ns after clock edges."""
     edges = 20e-9 + 1.2e-9 + np.arange(0, 400) * 125e-9
-    time = np.union1d(np.arange(0, 50e-6, 5e-9),
+    time = np.union1d(np.arange(0, stop, 5e-9),
                       np.concatenate(([START, START + 1e-9, DONE, DONE + 1e-9], edges - 0.1e-9,
                                       edges + 0.1e-9, edges - 62.5e-9 - 0.1e-9,
                                       edges - 62.5e-9 + 0.1e-9, edges + late_strobe - 0.1e-9,
                                       edges + late_strobe + 0.1e-9)))
+    time = time[time <= stop]
     columns = {
         "time": time,
         "supply": np.full(time.size, SUPPLY),
@@ -74,6 +75,15 @@ def test_search_known_answers(tmp_path, trim, amplitude):
     assert duration == pytest.approx(DONE - START, abs=2e-9)
     assert code == trim
     assert node2 == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_search_ending_at_cal_done(tmp_path):
+    # the deck stops the run a few steps after cal_done rises
+    duration, code, node2, _ = calibration.search_figures(
+        write_record(tmp_path / "r.txt", stop=DONE + 5e-9))
+    assert duration == pytest.approx(DONE - START, abs=2e-9)
+    assert code == 21
+    assert node2 == pytest.approx(0.03, rel=1e-3)
 
 
 def test_search_with_a_late_strobe_edge_fails(tmp_path):

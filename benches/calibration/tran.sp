@@ -26,15 +26,20 @@ rcal cals cal_en 1k
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * ngspice's default reltol, KLU and a looser truncation check, as in the
-* other whole-circuit transients, with a charge tolerance of 0.1 fC (14 uV on
-* C2). At the default 0.01 fC every stimulus edge took twice the points,
-* and steps rejected after a clock edge sent the co-simulated controller back
-* in time, which its Icarus interface reports as an error and cannot undo.
+* other whole-circuit transients, with a charge tolerance of 1e-13 C. At
+* ngspice's 1e-14 C every stimulus edge took twice the points, and steps
+* rejected after a clock edge sent the co-simulated controller back in time,
+* which its Icarus interface reports as an error and cannot undo. At tt both
+* made the same decisions and found trim 15, node 2 at the strobes within
+* 0.25 mV; 1e-12 C moved it by about 1.1 mV and changed a decision.
 * The operating point starts with gmin stepping, as in the AC decks.
-.option reltol=1e-3 klu trtol=20 chgtol=1e-13 noopiter
+.option reltol=1e-3 klu trtol=20 chgtol=1e-13 noopiter gminfactor=3
 .control
 save v(cal_en) v(cal_done) v(vdd) v(xdut.n2p) v(xdut.n2n) v(xdut.strobe) v(xdut.decision)
 save v(xdut.stim_p) v(xdut.cal_enable) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
+* The run ends once cal_done is high, or at @STOP@ s if it never rises.
+let done_level = 0.9 * @vdd[dc]
+stop when v(cal_done) > $&done_level
 tran 2n @STOP@ 0 20n
 rusage totiter traniter tranpoints accept rejected time
 let supply = v(vdd)
