@@ -18,9 +18,19 @@ xpn n1 ibias vss vss sg13_lv_nmos w=3u l=8u
 xpnc vbu vcasc n1 vss sg13_lv_nmos w=8u l=1u
 xpu vbu vbu vdd vdd sg13_lv_pmos w=12u l=8u m=4
 
-* cascode gate, 2.5 uA into a quarter-width copy of a reference device
+* cascode gate, 2.5 uA from a copy of the reference into a quarter-width
+* copy of a reference device
+* The gate must come from neither vbu nor vbp. Mirrored from vbu, the branch
+* biased its own cascode and after a supply ramp at ss, 1.08 V, -40 C crept
+* towards a second state near zero current. Mirrored from vbp, it closed a
+* loop through the DAC, and the operating points of the startup and mismatch
+* decks fell back to a transient one. xcasu and xcasp are four unit loads
+* (gm/ID 6.4, Vsg 0.64 V at tt), so xcasn's drain sits near the reference's
+* and xcasp's near its diode's.
+xcasn vcasu ibias vss vss sg13_lv_nmos w=3u l=8u
+xcasu vcasu vcasu vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
+xcasp vcasc vcasu vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
 xcasd vcasc vcasc vss vss sg13_lv_nmos w=0.75u l=8u
-xcasp vcasc vbu vdd vdd sg13_lv_pmos w=12u l=8u m=4
 
 * followers' bias, 10 uA into the diode they scale from, before the trim
 xfp vbn_follower vbu vdd vdd sg13_lv_pmos w=12u l=8u m=16
