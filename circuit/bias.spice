@@ -24,12 +24,14 @@ xpu vbu vbu vdd vdd sg13_lv_pmos w=12u l=8u m=4
 * biased its own cascode and after a supply ramp at ss, 1.08 V, -40 C crept
 * towards a second state near zero current. Mirrored from vbp, it closed a
 * loop through the DAC, and the operating points of the startup and mismatch
-* decks fell back to a transient one. xcasu and xcasp are four unit loads
-* (gm/ID 6.4, Vsg 0.64 V at tt), so xcasn's drain sits near the reference's
-* and xcasp's near its diode's.
+* decks fell back to a transient one.
+* xcasu and xcasp are eight unit loads, at Vsg 0.60 V and Vdsat 0.24 V at
+* ss, 1.08 V, 85 C (oppoint bench, trim 31). Four left xcasp 54 mV over its
+* Vdsat there, and eight leave it 116 mV. More would raise vcasc and take
+* margin from xpnc, which keeps 58 mV there.
 xcasn vcasu ibias vss vss sg13_lv_nmos w=3u l=8u
-xcasu vcasu vcasu vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
-xcasp vcasc vcasu vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
+xcasu vcasu vcasu vdd vdd sg13_lv_pmos w=0.6u l=4u m=8
+xcasp vcasc vcasu vdd vdd sg13_lv_pmos w=0.6u l=4u m=8
 xcasd vcasc vcasc vss vss sg13_lv_nmos w=0.75u l=8u
 
 * followers' bias, 10 uA into the diode they scale from, before the trim
