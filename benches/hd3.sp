@@ -21,13 +21,16 @@ rcal cals cal_en 1k
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
 * fit one period after 2 us of settling
+* The 50 ns step gives 200 points a period of the tone and 67 of its third
+* harmonic. With 20 ns the figure was the same within 0.001 dB at
+* tt_1p20V_27C and ss_1p08V_m40C.
 * ngspice's default reltol and a looser truncation check, as in the other
 * transient decks, and KLU. The clock is held low here.
 .option reltol=1e-3 trtol=20 klu
 
 .control
 save v(outp) v(outn)
-tran 5n 12u 0 20n
+tran 5n 12u 0 50n
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

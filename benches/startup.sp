@@ -91,12 +91,13 @@ foreach run 0 1 2 3 4 5
 
   * Keep the 20 ns step: at 50 and 100 ns the runs at -40 C stop with
   * "timestep too small", on the ramp as vdd passes 0.47 V and just after
-  * held nodes are let go. The held runs settle within 6.7 us and stop at
-  * 14 us, so one that has not settled by then fails the row.
+  * held nodes are let go. The ramp runs stop at 21 us, 0.9 us past the
+  * row's limit. The held runs settle within 6.8 us and stop at 10 us, so
+  * one that has not settled by then fails the row.
   if $run < 2
-    tran 5n 24u 0 20n uic
+    tran 5n 21u 0 20n uic
   else
-    tran 5n 14u 0 20n
+    tran 5n 10u 0 20n
   end
   let cmout = (v(outp) + v(outn)) / 2
   let cmin = (v(inp) + v(inn)) / 2

@@ -27,9 +27,17 @@ voutn outn 0 dc 0.7 ac 0
 
 .control
 set wr_singlescale
+* The enables are switched with alter: an alterparam and reset read the
+* whole netlist again for each code.
+let vddv = @vdd[dc]
 foreach c 0 7
-  alterparam code = $c
-  reset
+  foreach k 0 1 2 3 4 5 6 7
+    if $k <= $c
+      alter ven$k dc = $&vddv
+    else
+      alter ven$k dc = 0
+    end
+  end
   ac lin 3 1e6 4e6 4e6
   let gm = (i(voutp) - i(voutn))
   let gm1 = abs(gm[0]) / ($c + 1) * 1e6
