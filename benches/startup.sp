@@ -53,6 +53,9 @@ s2n xdut.n2n railv holdc 0 holdsw
 * ngspice's default reltol and a looser truncation check, as in the other
 * transient decks, and KLU. The clock is held low here.
 .option reltol=1e-3 trtol=20 klu
+* Newton from zero never converges on the whole circuit, so the held runs'
+* operating points start with gmin stepping.
+.option noopiter
 
 .control
 save v(outp) v(outn) v(inp) v(inn)

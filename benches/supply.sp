@@ -22,10 +22,13 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vddi 
 * Clock edges cost most of a transient's time points, so the transient
 * decks take ngspice's default reltol and a looser truncation check.
 .option reltol=1e-3 trtol=20
+* Newton from zero never converges on the whole circuit, so the operating
+* point starts with gmin stepping.
+.option noopiter
 
 * The average takes eight clock periods after eight. In a 6 us run at
-* tt_1p20V_27C every period from the third on read 458.60 uA within 0.01 uA
-* (a few 0.65 uA lower), so a longer record changes nothing.
+* tt_1p20V_27C each period from the third on read 458.60 uA within 0.01 uA,
+* and a few of them 0.65 uA lower, so the 2 to 6 us average was 0.15 uA lower.
 .control
 save i(vmeter)
 tran 1n 2u 0 5n

@@ -25,19 +25,15 @@ vinn inn 0 dc 0.7 ac -0.5
 voutp outp 0 dc 0.7 ac 0
 voutn outn 0 dc 0.7 ac 0
 
+* Newton from zero never converged here, so each operating point starts with
+* gmin stepping. Source stepping found other operating points.
+.option noopiter
+
 .control
 set wr_singlescale
-* The enables are switched with alter: an alterparam and reset read the
-* whole netlist again for each code.
-let vddv = @vdd[dc]
 foreach c 0 7
-  foreach k 0 1 2 3 4 5 6 7
-    if $k <= $c
-      alter ven$k dc = $&vddv
-    else
-      alter ven$k dc = 0
-    end
-  end
+  alterparam code = $c
+  reset
   ac lin 3 1e6 4e6 4e6
   let gm = (i(voutp) - i(voutn))
   let gm1 = abs(gm[0]) / ($c + 1) * 1e6
