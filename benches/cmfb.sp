@@ -53,7 +53,9 @@ foreach c 0 7
       alter vinj1 ac = 0
       alter vinj2 ac = 1
     end
-    ac dec 40 1e3 1e9
+    * 20 points a decade read every phase margin within 0.03 deg of 40 a
+    * decade at tt_1p20V_27C and ff_1p32V_m40C.
+    ac dec 20 1e3 1e9
     let loop = -v(cmfb$node) / v(load$node)
     let loopdb = db(loop)
     let loopph = 180 / pi * cph(loop)
