@@ -32,6 +32,9 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * ngspice's default reltol and a looser truncation check, as in the other
 * transient decks, and KLU, which gives the same figures in less time.
 .option reltol=1e-3 trtol=20 klu
+* Newton from zero never converges on the whole circuit, so the operating
+* point starts with gmin stepping.
+.option noopiter
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

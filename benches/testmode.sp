@@ -35,6 +35,9 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * default ones rejected a step after the first falling clock edge, which the
 * co-simulation's Icarus interface reports as an error.
 .option reltol=1e-3 trtol=20 chgtol=1e-13
+* Newton from zero never converges on the whole circuit, so the operating
+* point starts with gmin stepping.
+.option noopiter
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(vdd)
