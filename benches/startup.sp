@@ -95,8 +95,9 @@ foreach run 0 1 2 3 4 5
   * Keep the 20 ns step: at 50 and 100 ns the runs at -40 C stop with
   * "timestep too small", on the ramp as vdd passes 0.47 V and just after
   * held nodes are let go. The ramp runs stop at 21 us, 0.9 us past the
-  * row's limit. The held runs settle within 6.8 us and stop at 10 us, so
-  * one that has not settled by then fails the row.
+  * row's limit. The held runs settle within 6.8 us (code 0 held at vdd, at
+  * ff_1p32V_m40C) and stop at 10 us, so one that has not settled by then
+  * fails the row.
   if $run < 2
     tran 5n 21u 0 20n uic
   else
