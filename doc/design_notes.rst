@@ -1026,7 +1026,20 @@ ss_1p08V_m40C, and every mismatch sample of the next CI (stopped after 15
 samples) fell back to a transient operating point in three of its codes,
 which is how sample 12 had read 99% before. The change was taken back. The
 branch needs a cascode bias of its own that neither comes from vbu nor
-closes a loop through the DAC, and the row stays on the pending list.
+closes a loop through the DAC.
+
+Fixed: the cascode gate has a chain of its own. xcasn, a plain copy of a
+reference device, sinks a quarter of ibias from the diode xcasu (eight unit
+loads), and xcasp mirrors it into xcasd, so vcasc follows the PTAT input
+alone. Four unit loads left xcasp 54 mV over its Vdsat at ss, 1.08 V,
+85 C and trim 31 in the oppoint bench, and eight leave it 116 mV while xpnc
+keeps 58 mV. With the schematic bias and the extracted array, the startup
+bench read 7.0 to 10.2 us at the five corners (9.61 us at ss_1p08V_m40C,
+``signoff sim`` a corner at a time), every held-node operating point and
+four mismatch samples' operating points came from gmin stepping, the
+untrimmed current moved by at most 0.5% (ff, 1.32 V, -40 C) and the cutoffs
+at tt and ss, 85 C by at most 0.12%. The chain costs one more quarter of
+ibias from the supply.
 
 Operating points that fold at the trim loop
 -------------------------------------------
@@ -1063,3 +1076,18 @@ moved the fold or left the all-off state as a solution at zero gmin. What
 should remove it is an amplifier whose inputs can't starve together, for
 example a complementary pair that still sees vrep above vbp in the
 starved state, with a fresh stability check. That is not built yet.
+
+Passband gain with the 8 MHz tone present
+-----------------------------------------
+
+The function bench adds its 8 MHz tone at 7 us, after the 200 kHz fit
+window. In a trial deck with the 8 MHz tone (the same 100 mVpp
+differential) from the start, the 200 kHz passband gain at code 3 read
+-0.486 dB at tt and -0.680 dB at ff, 1.32 V, -40 C, against -0.269 and
+-0.257 dB with the bench as it is. The locked row judges the passband
+alone (function_tt, within 0.5 dB), so nothing fails, but an input that
+carries its alias band at full level would take the passband gain outside
+that window at ff, -40 C. Whether the filter itself compresses (the input
+units' pair sees the whole 8 MHz swing) or the two-tone fit over 5 us
+loses accuracy has not been separated yet; an ac run with the 8 MHz tone
+as a large-signal offset, or a longer window, would tell.
