@@ -1089,5 +1089,5 @@ alone (function_tt, within 0.5 dB), so nothing fails, but an input that
 carries its alias band at full level would take the passband gain outside
 that window at ff, -40 C. Whether the filter itself compresses (the input
 units' pair sees the whole 8 MHz swing) or the two-tone fit over 5 us
-loses accuracy has not been separated yet; an ac run with the 8 MHz tone
-as a large-signal offset, or a longer window, would tell.
+loses accuracy has not been separated yet. The same trial at two or three
+8 MHz levels, and with a longer fit window, would tell.
