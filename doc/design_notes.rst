@@ -1072,10 +1072,24 @@ the calibration cell's sink, its unit tails or the comparator's tail each
 slipped past it as well. Variants of the loop tried
 on the bias block alone (a pull-up on vdac in place of the start-up, a
 follower start-up from vrep, a shorter xrd, a third pair input on vbu)
-moved the fold or left the all-off state as a solution at zero gmin. What
-should remove it is an amplifier whose inputs can't starve together, for
-example a complementary pair that still sees vrep above vbp in the
-starved state, with a fresh stability check. That is not built yet.
+moved the fold or left the all-off state as a solution at zero gmin.
+
+Fixed in the loop: vdac is now a diode-connected copy of the replica
+(xdd), fed half the untrimmed current by xdf from vbu and the rest by xdg,
+a PMOS under the amplifier's output g. The gate always carries some
+microamps, and a starved amplifier leaves g low and the legs on, so no
+all-off state is left and the start-up (xst1 to xst3) went. Both halves of
+the amplifier are mirrored to g, so that g can reach either rail; with a
+plain mirror load a state with vrep near 0 and vdac high held at ff. The
+dominant pole moved to g, 4 pF to vdd in series with 41 kOhm, whose zero
+offsets the pole that the legs' gates and the diode's 65 uS set on vdac;
+with 2 pF alone vbp rang near 800 kHz after a trim step. Solved with a
+fixed gshunt from 1e-6 to 1e-8 S at tt, the operating point now follows
+one smooth path where the old loop jumped (vrep from 0.60 to 1.11 V). On
+the bias block alone, gmin stepping took 270 to 452 iterations at the five
+corners against 435 to 1,006, and the ac bench at tt read every cutoff
+within 0.01% of before. After a trim step vbp settles within 0.25 mV by
+2 us at ss, 85 C and ff, -40 C, as before and better damped.
 
 Passband gain with the 8 MHz tone present
 -----------------------------------------
