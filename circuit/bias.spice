@@ -77,40 +77,28 @@ xrep vrepd vdac vss vss sg13_lv_nmos w=19u l=8u ng=38
 xrsw vrep vdd vrepd vss sg13_lv_nmos w=11.4u l=2u ng=38
 xrd vrep vbp vss rhigh w=0.5u l=184u
 
-* DAC gate diode
-* vdac is a copy of the replica, diode-connected, fed half the untrimmed
-* current by xdf and the rest by xdg under the amplifier. We drive the gate
-* this way because the amplifier's 0.1 uA into vdac lost to gmin stepping's
-* shunts near 3e-8 S, and the operating point then followed a starved state
-* (vrep at vdd, legs off) up to a fold. Now the gate always carries uA, and
-* a starved amplifier leaves g low and the legs on. At a diode Vds the copy
-* needs 0.84 to 0.97 of the untrimmed current, so xdg supplies 0.34 to 0.47
-* of it across the corners.
-xdd vdac vdac vss vss sg13_lv_nmos w=19u l=8u ng=38
-xdf vdac vbu vdd vdd sg13_lv_pmos w=12u l=8u m=2
-xdg vdac g vdd vdd sg13_lv_pmos w=12u l=8u m=2
-
-* error amplifier, PMOS pair on vbp and vrep, 0.1 uA
-* vrep above vbp means the replica sinks too little, so g falls and xdg
-* feeds the diode more. Both sides are mirrored to g, so g can reach either
-* rail. With a plain mirror load g could rise no higher than the pair's
-* tail, and at ff a state with vrep near 0 and vdac high held.
+* error amplifier, PMOS pair on vrep and vbp, 0.1 uA
+* vbp above vrep means the replica sinks too much, so vdac falls. vbp also
+* moves with vdac, in the other sense and without the mirror's pole, so
+* vdac carries 2 pF to hold the crossover well below that pole. Without it
+* a transient of trim steps oscillated near 2.3 MHz at ss, 85 C and at
+* ff, -40 C.
 xat atail vbu vdd vdd sg13_lv_pmos w=2u l=8u
-xa1 am vbp atail vdd sg13_lv_pmos w=8u l=2u
-xa2 bm vrep atail vdd sg13_lv_pmos w=8u l=2u
+xa1 am vrep atail vdd sg13_lv_pmos w=8u l=2u
+xa2 vdac vbp atail vdd sg13_lv_pmos w=8u l=2u
 xam am am vss vss sg13_lv_nmos w=0.5u l=8u
-xbm bm bm vss vss sg13_lv_nmos w=0.5u l=8u
-xao g am vss vss sg13_lv_nmos w=0.5u l=8u
-xbo pm bm vss vss sg13_lv_nmos w=0.5u l=8u
-xap pm pm vdd vdd sg13_lv_pmos w=0.6u l=4u
-xapo g pm vdd vdd sg13_lv_pmos w=0.6u l=4u
+xao vdac am vss vss sg13_lv_nmos w=0.5u l=8u
+xcg vdac vss cap_cmim w=36.5u l=36.5u
 
-* compensation, dominant pole on g
-* The legs' gates put a few pF on vdac, and the diode's 65 uS sets a second
-* pole there near the crossover, so the 41 kOhm adds a zero. With 2 pF alone
-* vbp rang near 800 kHz after a trim step at ss, 85 C and ff, -40 C.
-xcg gz vdd cap_cmim w=51.6u l=51.6u
-xrz g gz vss rhigh w=0.5u l=15u
+* start-up
+* With every leg off, vbp rises to vdd and the amplifier's pair starves, a
+* second stable state. vbp then sources nothing through xst1, xst2 pulls st
+* low and xst3 lifts vdac until the legs conduct. In operation xst1 can carry
+* about four times what xst2 sinks, so st sits near vdd and xst3 is off.
+xst1 st vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=2
+xst2 st ibias st2 vss sg13_lv_nmos w=0.5u l=8u
+xst2b st2 ibias vss vss sg13_lv_nmos w=0.5u l=8u
+xst3 vdac st vdd vdd sg13_lv_pmos w=0.5u l=4u
 
 * PMOS diode, four unit loads at 0.625 uA each at code 12
 xpd vbp vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
