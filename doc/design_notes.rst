@@ -1074,22 +1074,23 @@ on the bias block alone (a pull-up on vdac in place of the start-up, a
 follower start-up from vrep, a shorter xrd, a third pair input on vbu)
 moved the fold or left the all-off state as a solution at zero gmin.
 
-Fixed in the loop: vdac is now a diode-connected copy of the replica
-(xdd), fed half the untrimmed current by xdf from vbu and the rest by xdg,
-a PMOS under the amplifier's output g. The gate always carries some
-microamps, and a starved amplifier leaves g low and the legs on, so no
-all-off state is left and the start-up (xst1 to xst3) went. Both halves of
-the amplifier are mirrored to g, so that g can reach either rail; with a
-plain mirror load a state with vrep near 0 and vdac high held at ff. The
-dominant pole moved to g, 4 pF to vdd in series with 41 kOhm, whose zero
-offsets the pole that the legs' gates and the diode's 65 uS set on vdac;
-with 2 pF alone vbp rang near 800 kHz after a trim step. Solved with a
-fixed gshunt from 1e-6 to 1e-8 S at tt, the operating point now follows
-one smooth path where the old loop jumped (vrep from 0.60 to 1.11 V). On
-the bias block alone, gmin stepping took 270 to 452 iterations at the five
-corners against 435 to 1,006, and the ac bench at tt read every cutoff
-within 0.01% of before. After a trim step vbp settles within 0.25 mV by
-2 us at ss, 85 C and ff, -40 C, as before and better damped.
+Tried in the loop: vdac as a diode-connected copy of the replica, fed
+half the untrimmed current from vbu and the rest by a PMOS under the
+amplifier's output g, with the start-up removed, both halves of the
+amplifier mirrored to g, and the dominant pole on g (4 pF to vdd with
+41 kOhm). On the bias block alone gmin stepping then followed one smooth
+path, 270 to 452 iterations at the five corners against 435 to 1,006, and
+mismatch sample 1 of the whole circuit took 4,692 iterations over its
+eight codes against 6,480. The bias bench read the same range and steps,
+the startup bench 10.4 us at ss_1p08V_m40C and 12 mismatch samples at most
+1.96%. But in the clean-clone CI of 0b8f4ad the model bench's run on the
+array schematic at ss_1p08V_m40C, code 1, failed every stepping method
+with any gmin factor (2, 3, 5 or 10), and its transient operating point
+left g at 0.92 V with vrep at 1.01 V and vbp at 0.553 V instead of
+0.438 V, a 134% cutoff error. With the former loop the same deck
+converged in 770 iterations. The loop was taken back. A loop without the
+fold still needs an output stage that gmin stepping can't strand, checked
+on every netlist variant the benches use.
 
 Passband gain with the 8 MHz tone present
 -----------------------------------------
