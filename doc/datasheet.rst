@@ -112,9 +112,7 @@ the search is cleared and the trim and cal_done are reset; a controller
 powered up with test_en high starts its sequence at an unknown unit. In normal mode the
 enables are a decode of the code pins alone and need no clock. The filter's
 own start-up, from the supply ramp to the output common mode within 20 mV
-of the input's, is met at four corners, and at ss, 1.08 V, -40 C the output
-common mode still creeps at the end of the bench's 24 us (on the pending
-list).
+of the input's, takes at most 20 us at every corner (startup bench).
 
 Normal operation
 ----------------

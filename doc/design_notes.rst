@@ -1106,3 +1106,42 @@ that window at ff, -40 C. Whether the filter itself compresses (the input
 units' pair sees the whole 8 MHz swing) or the two-tone fit over 5 us
 loses accuracy has not been separated yet. The same trial at two or three
 8 MHz levels, and with a longer fit window, would tell.
+
+CI time after the operating-point work
+--------------------------------------
+
+The clean-clone ``.ci/run`` of c3832b3 took 2,384 s, its spec check
+1,888 s for 13,414 CPU seconds of run folders, with every locked row met
+and only trim_reach and cal_cutoff open. By bench, in CPU seconds a run:
+
+===========  ====  ======  ==========================================
+Bench        Runs  Mean    Note
+===========  ====  ======  ==========================================
+calibration  5     749     transient to cal_done, then the ac analysis
+model        5     305     stopped at once in the run of 5ee603f
+startup      5     234     289 before; records of 21 and 10 us
+supply       1     245     820 before; 2 us, averaged over the second
+mismatch     40    99      125 before; gmin in steps of 3
+function     5     94      129 before
+ac           5     78      123 before
+testmode     5     60      1,027 in the run of 5ee603f
+cmfb         5     42      67 before; 20 points a decade
+trim         5     32      44 before
+hd3          5     23      55 before; 50 ns steps
+comparator   45    13
+unit         40    12
+===========  ====  ======  ==========================================
+
+Dividing gmin by 3 a step rather than 10 did most of it in the AC decks,
+and skipping the first Newton attempt, which never converges on the whole
+circuit, saved 100 iterations in every transient's operating point. The
+calibration transient now stops once cal_done is high, which saved only
+3% of its time points, because the quiet 5 us after it had taken few.
+Its time points sit at the clock edges: every edge of the co-simulated
+clock is an event that cuts the analog step, about 22 points a clock
+where no stimulus edge falls. Ordering the benches in the configuration
+did not help, because signoff dispatches them in the order of its rows,
+the locked ones first, so the calibration's runs start 13 minutes into
+the check and end it. What is left to win back: the trim loop's fold
+(with it removed the whole CI took 2,041 s), and clock edges that cost the
+calibration transient no analog step unless an output changes.

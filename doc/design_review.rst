@@ -33,12 +33,15 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - High (cutoff_ratio)
      - Unit tail w = 3u, l = 8u (24 um2), every unit device its own
        instance, the input pair at l = 4u and the pass gates at l = 1u.
-     - Row cutoff_ratio (mismatch bench, 40 samples at ss_1p08V_m40C):
-       worst 2.59% against 5%, sample 33. Stretch row unit_gm_spread (unit
+     - Row cutoff_ratio (mismatch bench, 40 samples at ss_1p08V_m40C),
+       clean-clone CI of c3832b3: worst 2.50% against 5%, sample 14, every
+       operating point by gmin stepping. Stretch row unit_gm_spread (unit
        bench, 40 samples there): sigma of unit 0's gm against its array's
-       mean 0.603% against the 0.6% budget, on the extracted array, where
-       each input device is two fingers of 0.75 um (0.48% on the
-       schematic in the first cut).
+       mean 0.612% against the 0.6% budget in that run, on the extracted
+       array, where each input device is two fingers of 0.75 um; the same
+       bench read 0.509% and 0.406% in runs whose bias block had other
+       devices, which shifts every sample's draws (0.48% on the schematic
+       in the first cut).
    * - R2
      - Excess phase of the units raises Q and the code-7 cutoff by 3 to 4%
        and spends the ratio window.
@@ -96,7 +99,11 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - Half of every unit load on the common-mode line.
      - startup bench, five corners: the output common mode is within 20 mV
        of the input's by 11.2 us at the latest (ss_1p08V_m40C, supply
-       ramp at code 7, counted from the start of the 10 us ramp).
+       ramp at code 7, counted from the start of the 10 us ramp). With the
+       calibration's bias block, after the untrimmed branch got a cascode
+       bias of its own (design notes, Followers starved after a supply
+       ramp), 10.15 us at the latest (ss_1p08V_85C) in the clean-clone CI
+       of c3832b3.
    * - R8
      - Node capacitances were assumed; device capacitance is smaller than
        planned, so C1/C2 and Q drift low with the cap corner.
@@ -342,7 +349,19 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        their tolerances were set as the calibration's), the calibration
        transient (about 11 minutes a corner) and the heavier mismatch
        samples are not yet won back (design notes, CI time with the
-       calibration). Open.
+       calibration). Then gmin stepping in steps of 3, no first Newton
+       attempt in the transient decks, shorter startup, supply and hd3
+       records, and a calibration transient that ends at cal_done: the
+       clean-clone run of c3832b3 took 2,384 s with its spec check at
+       1,888 s for 13,414 CPU seconds, against 15,136 in the run of
+       5ee603f, whose model bench stopped at once (it takes about 1,500
+       now). Still over the aim: the calibration's five
+       runs (750 CPU s each) start only when the locked rows' benches are
+       dispatched, 13 minutes into the check, and end it. A trim loop
+       without its operating-point fold cut the mismatch samples by a
+       quarter (2,041 s for the whole CI of 0b8f4ad) but stranded one
+       operating point and was taken back (design notes, Operating points
+       that fold at the trim loop). Open.
    * - K5
      - With its own enable word, an input cell left at the thermometer
        code in test mode pairs input unit 0 with every g2 unit, every pair
