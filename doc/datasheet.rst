@@ -102,7 +102,7 @@ Operating conditions
      - 8 MHz
      - test mode and calibration
    * - Supply current
-     - 458 uA at code 7, tt
+     - 462 uA at code 7, tt
      - sign-off run, extracted array
 
 Power-up. test_en and cal_en must be held low for at least two clock
@@ -164,17 +164,17 @@ test_en has priority, and test mode runs with the trim held.
      - 27
      - 5
    * - Worst cutoff error over the codes
-     - 1.32%
-     - 0.23%
-     - 3.15% (code 0)
+     - 1.44%
+     - 0.39%
+     - 3.26% (code 0)
      - 9.25% (code 7)
-     - 2.05%
+     - 2.36%
    * - Node 2 at 2 MHz
      - 34.2 mV
-     - 31.6 mV
-     - 33.2 mV
+     - 31.7 mV
+     - 33.3 mV
      - 51.8 mV
-     - 17.8 mV
+     - 17.9 mV
 
 At ss, 1.08 V, 85 C the calibrated cutoff stays 6.7 to 9.3% low, outside
 the 5% row, because even the largest trim code leaves the code-3 cutoff at
@@ -197,8 +197,8 @@ controller and its benches are described in doc/logic.rst.
 Results
 -------
 
-The table holds the figures of the full sign-off run of the first
-clean-clone ``.ci/run`` with the start-up calibration (5ee603f), over the
+The table holds the figures of the full sign-off run of the clean-clone
+``.ci/run`` of c3832b3, with the start-up calibration, over the
 five corners of the locked limits (tt at 1.20 V and 27 C; ss at 1.08 V with
 wcs passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
 -40 C). "Extracted array" means that the four gm_array instances are the
@@ -208,8 +208,7 @@ controller's normal-mode stand-in on kit cells; the supply bench runs the
 transistors of its routed netlist with the 8 MHz clock, and the testmode
 and calibration benches clock its gate-level netlist co-simulated in
 Icarus. "Schematic" means schematics throughout, and "model" marks figures
-of the Python model. Rows marked "run by hand" come from ``signoff sim`` of
-the same bench after that CI.
+of the Python model.
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +252,10 @@ the same bench after that CI.
      - met
    * - Cutoff ratio error, codes 0 to 6, 40 samples
      - at most 5%
-     - 99.4% in sample 12, code 4, whose operating point failed; 2.62% in the other 39
+     - 2.50% (sample 14)
      - ss, -40 C
      - extracted array
-     - pending
+     - met
    * - Samples with offset within 15 mV
      - at least 95%
      - 100%
@@ -289,13 +288,13 @@ the same bench after that CI.
      - met
    * - Supply current, code 7
      - at most 500 uA
-     - 458 uA
+     - 462 uA
      - tt
      - extracted array
      - met
    * - Test-mode pair gain, controller co-simulated
      - 0.9 to 1.1
-     - 0.958 (greatest 0.971), five corners run by hand after the deck's fix; no figure at ff, 85 C in that CI (design notes)
+     - 0.958 (greatest 0.971)
      - ss, 85 C
      - extracted array
      - met
@@ -307,19 +306,19 @@ the same bench after that CI.
      - met
    * - Start-up to output common mode within 20 mV
      - at most 20 us
-     - not settled by 24 us at ss, -40 C (the followers' bias drifts, design notes); at most 9.7 us at the other four corners
-     - ss, -40 C
+     - 10.2 us
+     - ss, 85 C
      - extracted array
-     - pending
+     - met
    * - Model cutoff against the transistors, every code (model_cutoff)
      - at most 5%
-     - 2.04%, five corners run by hand; no figure in that CI (the model bench lacked the new cells)
+     - 2.04%
      - ff, 85 C
      - model against extracted array
      - met
    * - Model cutoff against the schematic, every code
      - at most 5%
-     - 1.94%, five corners run by hand
+     - 1.93%
      - ff, 85 C
      - model against schematic
      - met
@@ -368,7 +367,7 @@ The project's own calibration rows, in the same run:
      - Status
    * - Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff)
      - at most 5%
-     - 9.25% (code 7); 0.23 to 3.15% at the other corners
+     - 9.25% (code 7); 0.39 to 3.26% at the other corners
      - ss, 85 C
      - extracted array, controller co-simulated
      - pending
@@ -380,7 +379,7 @@ The project's own calibration rows, in the same run:
      - met
    * - Trim reach beyond 2 MHz at code 3 (trim_reach)
      - at least 5%
-     - -6.58%; 9.2 to 21.9% at the other corners
+     - -6.58%; 8.9 to 22.0% at the other corners
      - ss, 85 C
      - extracted array
      - pending
@@ -397,14 +396,13 @@ The project's own calibration rows, in the same run:
      - schematic
      - met
 
-The stretch row unit_gm_spread reads 0.509% against its 0.6% budget, and
+The stretch row unit_gm_spread reads 0.612% against its 0.6% budget, and
 the 12% stretch rows of the cutoff are missed at ss, 85 C and ff, -40 C;
-stretch rows gate nothing. Of the five planted faults, four were caught in
-that run (unit tail at half width by cutoff_c7, dummy-pair gate on the
-wrong input by the array's LVS, thermometer decode one unit short by
-logic_bench, comparator inputs crossed by comparator_sign); the damping
-cell uncrossed could not be judged, as the testmode row had no figure at
-ff, 85 C without the fault. The flow bench
+stretch rows gate nothing. All five planted faults were caught in that run
+(unit tail at half width by cutoff_c7, dummy-pair gate on the wrong input
+by the array's LVS, damping cell uncrossed by testmode, thermometer decode
+one unit short by logic_bench, comparator inputs crossed by
+comparator_sign). The flow bench
 also counts 14 violations of the KLayout density rules for the whole chip
 and for 800 um windows, which a block of this size can't meet alone. They are
 printed as flow.drc_density_violations with no limit and are left to the

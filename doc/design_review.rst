@@ -283,9 +283,9 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - Bias bench (schematic, five corners): taps at +-13 to +-26 mV from
        vref, vref moved by at most 3.4 mV with the cell on and 0.43 mV
        with it off. Calibration bench (extracted array, five corners):
-       node 2 carries 17.8 to 51.8 mV of fundamental at 2 MHz, and the
-       calibrated cutoff lands within 0.23 to 3.15% at four corners
-       (ss_1p08V_85C in K2).
+       node 2 carries 17.9 to 51.8 mV of fundamental at 2 MHz, and the
+       calibrated cutoff lands within 0.39 to 3.26% at four corners
+       (ss_1p08V_85C in K2), in the clean-clone CI of c3832b3.
    * - K2
      - The quarter-point crossing hardly moves with Q while the -3 dB
        point does, and a fixed count of trim steps for the harmonics'
@@ -298,8 +298,9 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        when it ends. Q at code 3 is not narrowed yet (the next step of
        the work order).
      - Bias bench: ratio 1.0419 to 1.0421 at five corners. Calibration
-       bench: cal_cutoff 0.23% (ss, -40 C), 1.32% (tt), 2.05% (ff, -40
-       C), 3.15% (ff, 85 C, code 0); at ss_1p08V_85C 9.25% (code 7,
+       bench, clean-clone CI of c3832b3: cal_cutoff 0.39% (ss, -40 C),
+       1.44% (tt), 2.36% (ff, -40 C), 3.26% (ff, 85 C, code 0); at
+       ss_1p08V_85C 9.25% (code 7,
        -8.49% at code 3), on the pending list with its attempts: Q 0.68
        there, the harmonic ratio worth 1.7% of gm where gm goes as I^0.4,
        and the trim's reach short of the nominal cutoff (K3).
@@ -313,7 +314,7 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        followers and the cascode keeps 57 mV of margin at ss, 85 C
        (circuit/bias.spice).
      - Bias bench: steps within 0.008 LSB, range 0.684 to 1.502 at five
-       corners. Trim bench: reach 9.2 to 21.9% at four corners, -6.58%
+       corners. Trim bench: reach 8.9 to 22.0% at four corners, -6.58%
        at ss_1p08V_85C (code 31 gives 1.868 MHz at code 3). Oppoint bench
        at trim 31 there (``make review``): every bias amplifier device
        with 57 mV or more, but the unit tails 84 to 90 mV in triode at a

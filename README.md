@@ -56,7 +56,7 @@ controller's strobe.
 ## Results
 
 Figures from the full sign-off run `signoff run signoff/torgm.toml` of a
-clean-clone `.ci/run` of 5ee603f, the first with the start-up calibration,
+clean-clone `.ci/run` of c3832b3, with the start-up calibration,
 over the five corners of the locked limits: tt (1.20 V, 27 C), ss at 1.08 V
 with wcs passives at -40 C and at 85 C, and ff at 1.32 V with bcs passives
 at 85 C and at -40 C. Every whole-circuit row runs on the drawn unit array,
@@ -66,8 +66,7 @@ run the controller's normal-mode stand-in on kit cells
 (benches/torgm_ctrl_static.spice); the supply bench runs the transistors of
 its routed netlist with the 8 MHz clock, and the testmode and calibration
 benches clock its gate-level netlist co-simulated in Icarus. The follower
-rows run the follower's schematic alone. Rows marked "run by hand" come from
-`signoff sim` of the same bench after that CI, as the design notes say.
+rows run the follower's schematic alone.
 doc/datasheet.rst carries the same table with the curves and the long
 sweeps.
 
@@ -78,18 +77,18 @@ sweeps.
 | Cutoff, code 0, untrimmed | 0.375 to 0.625 MHz | 0.399 MHz (0.568 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Cutoff, code 7, untrimmed | 3.0 to 5.0 MHz | 3.169 MHz (4.615 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Q, every code | 0.601 to 0.813 | 0.672 (greatest 0.731) | ss, 85 C | extracted array | met |
-| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 99.4% in sample 12, code 4, whose operating point failed; 2.62% in the other 39 | ss, -40 C | extracted array | pending |
+| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.50% (sample 14) | ss, -40 C | extracted array | met |
 | Samples with offset within 15 mV | at least 95% | 100% | ss, -40 C | extracted array | met |
 | HD3, 200 mVpp, 100 kHz, code 7 | at most -30 dBc | -45.2 dBc | ss, -40 C | extracted array | met, and within the -36 dBc stretch |
 | Follower phase margin | at least 55 deg | 60.4 deg | ff, -40 C | schematic | met |
 | Follower bandwidth | at least 12 MHz | 33.4 MHz | ss, 85 C | schematic | met |
 | Output noise, code 7, to 4 MHz (.noise estimate) | at most 300 uV | 107 uV | tt | extracted array | met |
-| Supply current, code 7 | at most 500 uA | 458 uA | tt | extracted array | met |
-| Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971), five corners run by hand after the deck's fix; no figure at ff, 85 C in that CI (design notes) | ss, 85 C | extracted array | met |
+| Supply current, code 7 | at most 500 uA | 462 uA | tt | extracted array | met |
+| Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971) | ss, 85 C | extracted array | met |
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 69.3 deg | ff, -40 C | extracted array | met |
-| Start-up to output common mode within 20 mV | at most 20 us | not settled by 24 us at ss, -40 C (the followers' bias drifts, design notes); at most 9.7 us at the other four corners | ss, -40 C | extracted array | pending |
-| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 2.04%, five corners run by hand; no figure in that CI (the model bench lacked the new cells) | ff, 85 C | model against extracted array | met |
-| Model cutoff against the schematic, every code | at most 5% | 1.94%, five corners run by hand | ff, 85 C | model against schematic | met |
+| Start-up to output common mode within 20 mV | at most 20 us | 10.2 us | ss, 85 C | extracted array | met |
+| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 2.04% | ff, 85 C | model against extracted array | met |
+| Model cutoff against the schematic, every code | at most 5% | 1.93% | ff, 85 C | model against schematic | met |
 | Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | RTL and routed netlist in Icarus | met |
 | Controller route and DRC violations after the stock flow | 0 | 0 | one run | routed layout | met |
@@ -100,20 +99,20 @@ The project's own calibration rows, judged the same way in the same run:
 
 | Row | Limit | Worst figure | Corner of the worst | Netlist | Status |
 |---|---|---|---|---|---|
-| Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff) | at most 5% | 9.25% (code 7); 0.23 to 3.15% at the other corners | ss, 85 C | extracted array, controller co-simulated | pending |
+| Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff) | at most 5% | 9.25% (code 7); 0.39 to 3.26% at the other corners | ss, 85 C | extracted array, controller co-simulated | pending |
 | Calibration time, cal_en to cal_done (cal_time) | at most 60 us | 44.35 us | every corner | extracted array, controller co-simulated | met |
-| Trim reach beyond 2 MHz at code 3 (trim_reach) | at least 5% | -6.58%; 9.2 to 21.9% at the other corners | ss, 85 C | extracted array | pending |
+| Trim reach beyond 2 MHz at code 3 (trim_reach) | at least 5% | -6.58%; 8.9 to 22.0% at the other corners | ss, 85 C | extracted array | pending |
 | Comparator decision at +-1 mV within one strobe (comparator_sign) | 1 | 1 | every corner | schematic | met |
 | Comparator offset sigma, 40 samples (comparator_offset) | at most 1 mV | 0.606 mV | ss, -40 C | schematic | met |
 
 The stretch row unit_gm_spread (sigma of one unit's gm over its array's
-mean, 40 samples at ss, -40 C) reads 0.509% against its 0.6% budget and
-gates nothing. In that run four of the five planted faults were caught: a
-unit tail at half width in the layout and the schematic (cutoff_c7), one
-dummy-pair gate on the wrong input (lvs of gm_array), the thermometer
-decode one unit short (logic_bench) and the comparator's inputs crossed
-(comparator_sign); the damping cell's outputs uncrossed could not be judged,
-as its testmode row had no figure at ff, 85 C without the fault.
+mean, 40 samples at ss, -40 C) reads 0.612% against its 0.6% budget and
+gates nothing. It moves with the samples' draws: 0.41% in the clean-clone
+CI of 0b8f4ad, whose bias block had other devices. In that run all five planted faults were caught: a unit tail
+at half width in the layout and the schematic (cutoff_c7), one dummy-pair
+gate on the wrong input (lvs of gm_array), the damping cell's outputs
+uncrossed (testmode), the thermometer decode one unit short (logic_bench)
+and the comparator's inputs crossed (comparator_sign).
 `signoff/pending`, which CI prints, lists every row above that is not met,
 with what was seen and tried.
 
@@ -139,10 +138,10 @@ commands below install the Python packages they use.
                    # at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check` and prints its wall time: 2,786 s on eight
-cores in the clean-clone run of 5ee603f, of which the sign-off's spec check
-took 2,142 s (about 330 CPU minutes), over the 30-minute aim; the design
-notes, CI time with the calibration, break it down. Longer runs stay outside CI and record their results in doc/:
+`.ci/run` calls `make check` and prints its wall time: 2,384 s on eight
+cores in the clean-clone run of c3832b3, of which the sign-off's spec check
+took 1,888 s (about 224 CPU minutes), still over the 30-minute aim; the
+design notes, CI time after the operating-point work, break it down. Longer runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
