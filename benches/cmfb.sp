@@ -30,8 +30,8 @@ vinj2 load2 cmfb2 dc 0 ac 0
 * The cmfb output is a diode and the loads are gates, so a voltage
 * injection reads the loop gain as -v(cmfb)/v(load).
 * The first Newton attempt from zero never converged on this circuit, so the
-* operating point starts with gmin stepping, in steps of 3 as in the ac deck.
-.option noopiter gminfactor=3
+* operating point starts with gmin stepping as in the ac deck.
+.option noopiter gminfactor=3 itl2=12
 .control
 save v(cmfb1) v(load1) v(cmfb2) v(load2)
 * The code pins are switched with alter, as in the ac bench, rather than

@@ -34,7 +34,7 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 .option reltol=1e-3 trtol=20 klu
 * Newton from zero never converges on the whole circuit, so the operating
 * point starts with gmin stepping.
-.option noopiter gminfactor=3
+.option noopiter gminfactor=3 itl2=12
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

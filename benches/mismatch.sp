@@ -22,8 +22,8 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * of code 0's AC run (keepopinfo) rather than from an operating point of its
 * own, which would cost as much as one code's AC run.
 * The first Newton attempt from zero never converged on this circuit, so the
-* operating point starts with gmin stepping, in steps of 3 as in the ac deck.
-.option noopiter keepopinfo klu gminfactor=3
+* operating point starts with gmin stepping as in the ac deck.
+.option noopiter keepopinfo klu gminfactor=3 itl2=12
 .control
 save v(outp) v(outn)
 let vddv = @vdd[dc]

@@ -23,7 +23,7 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * resistors are the bench's and their noise is left in.
 * The first Newton attempt from zero never converged on this circuit, so the
 * operating point starts with gmin stepping.
-.option noopiter gminfactor=3
+.option noopiter gminfactor=3 itl2=12
 .control
 noise v(outp, outn) vsp dec 20 100 4e6
 * output spectrum in V/sqrt(Hz), for the plot of make noise_sweep

@@ -54,8 +54,8 @@ s2n xdut.n2n railv holdc 0 holdsw
 * transient decks, and KLU. The clock is held low here.
 .option reltol=1e-3 trtol=20 klu
 * Newton from zero never converges on the whole circuit, so the held runs'
-* operating points start with gmin stepping, in steps of 3 as in the ac deck.
-.option noopiter gminfactor=3
+* operating points start with gmin stepping as in the ac deck.
+.option noopiter gminfactor=3 itl2=12
 
 .control
 save v(outp) v(outn) v(inp) v(inn)

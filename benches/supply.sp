@@ -24,7 +24,7 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vddi 
 .option reltol=1e-3 trtol=20
 * Newton from zero never converges on the whole circuit, so the operating
 * point starts with gmin stepping.
-.option noopiter gminfactor=3
+.option noopiter gminfactor=3 itl2=12
 
 * The average takes eight clock periods after eight. In a 6 us run at
 * tt_1p20V_27C each period from the third on read 458.60 uA within 0.01 uA,

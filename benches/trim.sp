@@ -26,7 +26,7 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done
 * reach_pct is the least of the two margins beyond the nominal 2 MHz: how far
 * below it the smallest code puts the cutoff, and how far above it the
 * largest does.
-.option noopiter klu gminfactor=3
+.option noopiter klu gminfactor=3 itl2=12
 .control
 save v(outp) v(outn)
 let vddv = @vdd[dc]

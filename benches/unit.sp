@@ -26,8 +26,10 @@ voutp outp 0 dc 0.7 ac 0
 voutn outn 0 dc 0.7 ac 0
 
 * Newton from zero never converged here, so each operating point starts with
-* gmin stepping. Source stepping found other operating points.
-.option noopiter
+* gmin stepping. Source stepping found other operating points. Steps of 3
+* of at most 12 iterations, as in the ac deck, took 822 iterations a code in
+* place of 950 on one sample, with the same figures.
+.option noopiter gminfactor=3 itl2=12
 
 .control
 set wr_singlescale

@@ -91,11 +91,15 @@ xao vdac am vss vss sg13_lv_nmos w=0.5u l=8u
 xcg vdac vss cap_cmim w=36.5u l=36.5u
 
 * start-up
-* With every leg off, vbp rises to vdd and the amplifier's pair starves, a
-* second stable state. vbp then sources nothing through xst1, xst2 pulls st
-* low and xst3 lifts vdac until the legs conduct. In operation xst1 can carry
-* about four times what xst2 sinks, so st sits near vdd and xst3 is off.
-xst1 st vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=2
+* With vdac too low for the replica to sink the untrimmed current, vrep rises
+* towards vdd and the amplifier's pair starves, a second stable state. vrep
+* then sources nothing through xst1, xst2 pulls st low and xst3 lifts vdac
+* until the replica and the legs conduct. In operation vrep sits at vbp, xst1
+* can carry about four times what xst2 sinks, so st sits near vdd and xst3 is
+* off. xst1 sensed vbp before; in gmin stepping xrd held vbp near 0.58 V in
+* that state, the start-up stayed half off, and the whole circuit's operating
+* point at ss, -40 C took 878 Newton iterations against 511 now.
+xst1 st vrep vdd vdd sg13_lv_pmos w=0.6u l=4u m=2
 xst2 st ibias st2 vss sg13_lv_nmos w=0.5u l=8u
 xst2b st2 ibias vss vss sg13_lv_nmos w=0.5u l=8u
 xst3 vdac st vdd vdd sg13_lv_pmos w=0.5u l=4u

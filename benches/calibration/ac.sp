@@ -24,7 +24,7 @@ rcal cals cal_en 1k
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done
 + forced_trim0 forced_trim1 forced_trim2 forced_trim3 forced_trim4 vdd 0 torgm_trimmed
 
-.option noopiter klu gminfactor=3
+.option noopiter klu gminfactor=3 itl2=12
 .control
 save v(outp) v(outn)
 let vddv = @vdd[dc]

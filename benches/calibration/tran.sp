@@ -33,7 +33,7 @@ xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0
 * made the same decisions and found trim 15, node 2 at the strobes within
 * 0.25 mV; 1e-12 C moved it by about 1.1 mV and changed a decision.
 * The operating point starts with gmin stepping, as in the AC decks.
-.option reltol=1e-3 klu trtol=20 chgtol=1e-13 noopiter gminfactor=3
+.option reltol=1e-3 klu trtol=20 chgtol=1e-13 noopiter gminfactor=3 itl2=12
 .control
 save v(cal_en) v(cal_done) v(vdd) v(xdut.n2p) v(xdut.n2n) v(xdut.strobe) v(xdut.decision)
 save v(xdut.stim_p) v(xdut.cal_enable) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)

@@ -28,6 +28,11 @@ voutn holdn 0 dc 0.7 ac 0
 rholdp holdp outp 100 noisy=0
 rholdn holdn outn 100 noisy=0
 
+* gmin stepping first, in steps of 3 of at most 12 iterations, as in the ac
+* bench: at ss, 1.08 V, -40 C the eight codes' operating points took 20,952
+* Newton iterations in place of 32,263, with the same figures.
+.option noopiter gminfactor=3 itl2=12
+
 .control
 echo "r_hold = 100"
 * The enables are switched with alter rather than alterparam and reset,

@@ -21,9 +21,10 @@ rcal cals cal_en 1k
 
 xdut inp inn outp outn ibias clk code0 code1 code2 test_en cal_en cal_done vdd 0 torgm
 
-* as in the ac bench: gmin stepping first in steps of 3, KLU, code pins
+* as in the ac bench: gmin stepping first in steps of 3 of at most 12
+* iterations, KLU, code pins
 * switched with alter
-.option noopiter klu gminfactor=3
+.option noopiter klu gminfactor=3 itl2=12
 .control
 set wr_singlescale
 save v(outp) v(outn) v(xdut.n2p) v(xdut.n2n)
