@@ -22,10 +22,13 @@ STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 ROUTED = build/flow/torgm_ctrl_routed.v
 
 # The flow's log is long, so it goes to build/flow.log and its tail is shown on failure.
+# It runs before any simulation, so it takes eight threads: 146 s in place
+# of 196 s, with the same routed netlist as with two.
+FLOW_JOBS ?= 8
 $(ROUTED): rtl/torgm_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc \
   flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl
 	mkdir -p build
-	NUM_CORES=$(JOBS) flow/run.sh > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
+	NUM_CORES=$(FLOW_JOBS) flow/run.sh > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
 
 build/torgm_ctrl.json: $(ROUTED) scripts/torgm_ctrl_routed.tcl
 	yosys -q -c scripts/torgm_ctrl_routed.tcl -l build/torgm_ctrl.yosys.log

@@ -92,16 +92,19 @@ foreach run 0 1 2 3 4 5
     alter vrail dc = 0
   end
 
-  * Keep the 20 ns step: at 50 and 100 ns the runs at -40 C stop with
-  * "timestep too small", on the ramp as vdd passes 0.47 V and just after
-  * held nodes are let go. The ramp runs stop at 21 us, 0.9 us past the
-  * row's limit. The held runs settle within 6.8 us (code 0 held at vdd, at
-  * ff_1p32V_m40C) and stop at 10 us, so one that has not settled by then
-  * fails the row.
+  * A 50 ns step limit. Before the bias start-up sensed vrep, 50 and 100 ns
+  * stopped the runs at -40 C with "timestep too small", on the ramp as vdd
+  * passed 0.47 V and just after held nodes were let go, so the limit was
+  * 20 ns. Now 50 ns runs at all five corners with every settling time
+  * within 0.03 us of the 20 ns runs', while 100 ns still stops at ss,
+  * 1.08 V, -40 C (0.94 us, on ibias). The ramp runs stop at 21 us, 0.9 us
+  * past the row's limit. The held runs settle within 6.8 us (code 0 held
+  * at vdd, at ff_1p32V_m40C) and stop at 10 us, so one that has not
+  * settled by then fails the row.
   if $run < 2
-    tran 5n 21u 0 20n uic
+    tran 5n 21u 0 50n uic
   else
-    tran 5n 10u 0 20n
+    tran 5n 10u 0 50n
   end
   let cmout = (v(outp) + v(outn)) / 2
   let cmin = (v(inp) + v(inn)) / 2

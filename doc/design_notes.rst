@@ -1137,11 +1137,86 @@ and skipping the first Newton attempt, which never converges on the whole
 circuit, saved 100 iterations in every transient's operating point. The
 calibration transient now stops once cal_done is high, which saved only
 3% of its time points, because the quiet 5 us after it had taken few.
-Its time points sit at the clock edges: every edge of the co-simulated
-clock is an event that cuts the analog step, about 22 points a clock
-where no stimulus edge falls. Ordering the benches in the configuration
+Its time points sit at the controller's output edges (see Where the
+calibration transient spends its time points, below, which corrects an
+earlier reading of 22 points for every clock). Ordering the benches in the configuration
 did not help, because signoff dispatches them in the order of its rows,
 the locked ones first, so the calibration's runs start 13 minutes into
 the check and end it. What is left to win back: the trim loop's fold
 (with it removed the whole CI took 2,041 s), and clock edges that cost the
 calibration transient no analog step unless an output changes.
+
+Start-up on vrep and shorter gmin steps
+---------------------------------------
+
+A gmin-shunt sweep of the bias block alone at ss, 1.08 V, -40 C (an
+operating point at each fixed ``gshunt``) showed what the stepping follows
+down to 2.4e-8 S: vdac at 0.28 V, vrep at 1.04 V, am within microvolts of
+vss, and vbp at 0.58 V, held there by the replica's excess current through
+the 500 kOhm xrd. The error amplifier's tail carries 81 nA there, so shunts
+of a few 1e-8 S starve it. The start-up sensed vbp, which that state keeps
+well below vdd, so it stayed half off (st at 0.5 to 0.76 V) and the state
+ended in a near-fold with a nan at ibias on the failed steps.
+
+xst1 now senses vrep, which sits at vbp in operation and rises towards vdd
+only when the replica can't sink the untrimmed current, the state the
+start-up is for. The operating points are unchanged: vbp within 1 uV, the
+ac, trim and model benches' cutoffs within 0.1% at tt, ss, -40 C and ff,
+-40 C, and the startup bench's settling times within 0.05 us (its ramps
+run the start-up itself). The bias block alone took 197 to 453 Newton
+iterations at the five corners in place of 346 to 701. With vdac held by an ideal source, as
+a probe, it takes 104 to 148, so a transition is still there: the amplifier
+wakes up from under the shunts near 2e-8 S. Ten times the amplifier's tail
+current brought the bias block to 124 to 229 iterations but raises the
+loop's gain tenfold against the 2 pF on vdac, so it was not taken.
+
+Every deck that starts with gmin stepping (and now the unit and model array
+decks) also gives up on a step after 12 Newton iterations (``itl2``) rather
+than ngspice's 50, so a step that won't converge is retried smaller sooner.
+Over mismatch samples 1 to 8 the eight codes' operating points took:
+
+=========================  ===============  =========================
+Deck                       Iterations       User time of a sample
+=========================  ===============  =========================
+before                     6,480 to 7,036   134 to 151 s
+itl2 = 12                  4,049 to 4,729   87 to 103 s
+start-up on vrep           4,501 to 5,091   95 to 114 s
+both                       3,143 to 3,948   71 to 86 s
+=========================  ===============  =========================
+
+with every ratio error the same to three or four digits. Limits of 10, 15,
+20, 25 and 35 were also tried on one operating point: 8 and 10 took more
+iterations than 50, 12 and 15 the fewest. The model bench's array deck at
+ss, 1.08 V, -40 C took 20,952 iterations in place of 32,263, and the ac
+deck at tt 2,086 in place of 3,942 (52 s against 97 s, run side by side).
+
+Where the calibration transient spends its time points
+------------------------------------------------------
+
+The clean-clone CI of 362408e's calibration transient at tt took 10,534
+time points (1,721 rejected) and 42,922 Newton iterations. By clock period:
+6 or 7 points where nothing switches (the 20 ns step limit), about 27 where
+the stimulus toggles (the kit buffer's and the transmission gates' edges
+resolved at 0.03 to 0.1 ns), and 72 to 77 at a strobe (the comparator's
+regeneration and its reset, which kicks node 2 by about 7 mV after the
+decision). Trials over the first 10 us at tt, against the deck as it is:
+
+=====================================  ==========  ==================
+Change                                 Iterations  Node 2 at strobes
+=====================================  ==========  ==================
+as it is                               8,196
+trtol 7, 40 or 50; itl4 20 or 30        8,196       the same
+bridge edges of 0.5 or 1 ns            up to 8,529  --
+step limit 40 ns                       7,801       1.0 mV apart
+step limit 62 ns                       6,932       1.1 mV apart
+trapezoidal integration                7,182       0.8 mV apart
+chgtol 3e-13                           6,403       stopped at 7.78 us
+=====================================  ==========  ==================
+
+The charge tolerance sets the steps at the edges, not trtol. At 3e-13 C the
+full run stopped with "timestep too small" at 7.78 us, and 1e-12 had
+already changed a decision, so it stays at 1e-13. Against node 2's few
+millivolts at the strobes near the end of the search, the other changes
+move it too far for what they save. The transient stays as it is; its
+cost is in its edges.
+

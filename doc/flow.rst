@@ -117,8 +117,10 @@ which the detailed router had not cleared after 15 iterations when the
 run was stopped. The top and bottom
 edges carry no such stacks.
 
-The flow runs on two cores (NUM_CORES, from the Makefile's JOBS) and needs
-only an empty HOME. Every run starts from an empty build/flow, because ORFS
+The flow runs on eight threads (NUM_CORES, from the Makefile's FLOW_JOBS),
+before any simulation starts, and needs only an empty HOME. With two it took
+196 s in a clean-clone CI and with eight 146 s alone, and the two routed
+netlists were the same line for line. Every run starts from an empty build/flow, because ORFS
 does not track changes to config.mk.
 
 Flow bench

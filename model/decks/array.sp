@@ -57,20 +57,19 @@ foreach c 0 1 2 3 4 5 6 7
   * transconductance at 10 kHz and 4 MHz, input capacitance at 1 MHz
   * Each input swings 0.5 V, so a difference of the two sides' currents
   * over 1 V is one side's figure.
-  ac lin 1 10e3 10e3
+  * One sweep in 30 kHz steps holds all three frequencies (points 0, 33 and
+  * 133), so they share one operating point rather than taking one each.
+  ac lin 134 10e3 4e6
   let g = i(voutp) - i(voutn)
-  let gre = real(g)
-  let gim = imag(g)
+  let gre = real(g[0])
+  let gim = imag(g[0])
   echo "g_low_re_c$c = $&gre"
   echo "g_low_im_c$c = $&gim"
-  ac lin 1 4e6 4e6
-  let g = i(voutp) - i(voutn)
-  let gre = real(g)
-  let gim = imag(g)
+  let gre = real(g[133])
+  let gim = imag(g[133])
   echo "g_4mhz_re_c$c = $&gre"
   echo "g_4mhz_im_c$c = $&gim"
-  ac lin 1 1e6 1e6
-  let cin = imag(-i(vinp) + i(vinn)) / (2 * pi * 1e6)
+  let cin = imag(-i(vinp)[33] + i(vinn)[33]) / (2 * pi * frequency[33])
   echo "cin_c$c = $&cin"
 
   * output admittance at 1 MHz, through the hold resistors
