@@ -1199,24 +1199,48 @@ time points (1,721 rejected) and 42,922 Newton iterations. By clock period:
 the stimulus toggles (the kit buffer's and the transmission gates' edges
 resolved at 0.03 to 0.1 ns), and 72 to 77 at a strobe (the comparator's
 regeneration and its reset, which kicks node 2 by about 7 mV after the
-decision). Trials over the first 10 us at tt, against the deck as it is:
+decision). Trials over the first 10 us at tt, against the deck as it was:
 
-=====================================  ==========  ==================
-Change                                 Iterations  Node 2 at strobes
-=====================================  ==========  ==================
-as it is                               8,196
-trtol 7, 40 or 50; itl4 20 or 30        8,196       the same
-bridge edges of 0.5 or 1 ns            up to 8,529  --
-step limit 40 ns                       7,801       1.0 mV apart
-step limit 62 ns                       6,932       1.1 mV apart
-trapezoidal integration                7,182       0.8 mV apart
-chgtol 3e-13                           6,403       stopped at 7.78 us
-=====================================  ==========  ==================
+================================  =============  ==================
+Change                            Iterations     Node 2 at strobes
+================================  =============  ==================
+as it was (trtol=20 in .option)   8,196
+trtol 7, 40 or 50; itl4 20 or 30  8,196          the same
+bridge edges of 0.5 or 1 ns       8,529 at most
+step limit 40 ns                  7,801          1.0 mV apart
+step limit 62 ns                  6,932          1.1 mV apart
+trapezoidal integration           7,182          0.8 mV apart
+chgtol 3e-13                      6,403          stopped at 7.78 us
+================================  =============  ==================
 
-The charge tolerance sets the steps at the edges, not trtol. At 3e-13 C the
-full run stopped with "timestep too small" at 7.78 us, and 1e-12 had
-already changed a decision, so it stays at 1e-13. Against node 2's few
-millivolts at the strobes near the end of the search, the other changes
-move it too far for what they save. The transient stays as it is; its
-cost is in its edges.
+That trtol changed nothing has a cause in ngspice: a deck with XSPICE
+devices (here the co-simulated controller, its clock and its bridges) runs
+with trtol set to 1, and the log says "Reducing trtol to 1 for xspice 'A'
+devices", unless ``set xtrtol`` gives another value. The calibration and
+testmode decks' ``trtol=20`` had therefore never applied. Over the same
+10 us, on the circuit with the start-up on vrep (7,723 iterations and 15
+time reversals as it was):
 
+==========  ==========  =========  =================
+xtrtol      Iterations  Reversals  Node 2 at strobes
+==========  ==========  =========  =================
+1 (as was)  7,723       15
+7           5,420       0          within 0.12 mV
+20          4,436       0          within 0.27 mV
+==========  ==========  =========  =================
+
+On the first 10 us alone xtrtol=7 looked safe, but the whole calibration
+bench at the five corners (``signoff sim ... calibration testmode``) did
+not hold: at ff, 85 C the search ended at trim 7, at ff, -40 C at 9 and
+at ss, -40 C at 22, against 11, 5 and 21 with trtol 1 (clean-clone CI of
+cdba86c), for calibrated errors of 6.5%, 10.1% and 1.6% against 3.3%, 2.4%
+and 0.4%, and at tt and ss, 85 C a trim bit sat at half the supply when
+the run ended, which the bench's script rejects. The testmode
+gains were unchanged. So the decks keep ngspice's trtol of 1 for XSPICE
+decks; a looser truncation check costs the co-simulation its accuracy at
+the edges where the decisions are made. The charge tolerance stays at
+1e-13 C: at 3e-13 the full run stopped with "timestep too small" at
+7.78 us, and 1e-12 had changed a decision. The step limit and the
+integration method stay, since they move node 2 by more than what the
+search resolves near its end. The transient's cost is in its edges, and
+the 10 us trials above are not enough to judge a change of tolerance.
