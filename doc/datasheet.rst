@@ -198,7 +198,7 @@ Results
 -------
 
 The table holds the figures of the full sign-off run of the clean-clone
-``.ci/run`` of c3832b3, with the start-up calibration, over the
+``.ci/run`` of 2ceb507, with the start-up calibration, over the
 five corners of the locked limits (tt at 1.20 V and 27 C; ss at 1.08 V with
 wcs passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
 -40 C). "Extracted array" means that the four gm_array instances are the
@@ -306,7 +306,7 @@ of the Python model.
      - met
    * - Start-up to output common mode within 20 mV
      - at most 20 us
-     - 10.2 us
+     - 10.1 us
      - ss, 85 C
      - extracted array
      - met

@@ -1090,7 +1090,8 @@ left g at 0.92 V with vrep at 1.01 V and vbp at 0.553 V instead of
 0.438 V, a 134% cutoff error. With the former loop the same deck
 converged in 770 iterations. The loop was taken back. A loop without the
 fold still needs an output stage that gmin stepping can't strand, checked
-on every netlist variant the benches use.
+on every netlist variant the benches use. What was done instead is in
+Start-up on vrep and shorter gmin steps, below.
 
 Passband gain with the 8 MHz tone present
 -----------------------------------------
@@ -1244,3 +1245,74 @@ the edges where the decisions are made. The charge tolerance stays at
 integration method stay, since they move node 2 by more than what the
 search resolves near its end. The transient's cost is in its edges, and
 the 10 us trials above are not enough to judge a change of tolerance.
+
+CI time with the start-up on vrep
+---------------------------------
+
+Clean-clone ``.ci/run`` runs, each green with only trim_reach and
+cal_cutoff open and all five planted faults caught:
+
+* cdba86c (start-up on vrep, itl2=12, the calibration's rows before
+  trim_reach): 2,320 s, of which 288 s to build and test, 1,732 s for the
+  spec check and 300 s for the faults.
+* 2ceb507 (and the startup runs at 50 ns, the model's array deck at one
+  operating point a code for its three AC points, the flow on eight threads
+  and the tests on eight workers): 2,065 s, of which 170 s to build and
+  test, 1,673 s for the spec check and 221 s for the faults. Every figure
+  of the results table is the same as in the run of c3832b3 but the
+  startup row's, 10.147 us against 10.15 us.
+
+Mean CPU seconds a run, from the run folders, against the run of 362408e
+the day before:
+
+===========  ====  =======  =======  ===========================================
+Bench        Runs  362408e  2ceb507  Note
+===========  ====  =======  =======  ===========================================
+calibration  5     725      899      42,922 and 42,847 iterations, tt
+mismatch     40    103      68       start-up on vrep, itl2=12
+model        5     280      145      and one operating point for three AC points
+startup      5     187      110      and a 50 ns step limit
+function     5     90       94
+testmode     5     59       74       unchanged deck
+ac           5     74       48
+supply       1     210      243      unchanged deck
+comparator   45    11       17       unchanged deck
+unit         40    9.5      8.6
+hd3          5     21       26       unchanged deck
+===========  ====  =======  =======  ===========================================
+
+The machine was slower on the second day: the benches whose decks did not
+change took 1.15 to 1.5 times as long, and the calibration transient
+needed about the same iterations at tt (42,847 against 42,922) in 840 s
+against 621 s. The spec check's
+end is set by the calibration: its five runs start once the locked rows'
+benches have all started, 10.8 minutes into the check in the run of
+2ceb507 against 13.4 in that of cdba86c, and then take 15 minutes at that
+speed. So the CI is still over the 30-minute aim on this machine, and the
+calibration transient itself is what is left: its time points are in its
+stimulus and strobe edges, and the tolerance trials above found no cheaper
+setting that kept its decisions.
+
+Also tried, and not taken:
+
+* A 200 or 400 ns step limit in the testmode deck (the limit is 100 ns by
+  ngspice's default): 24 to 46 s a run, eight at a time, against 74 s in
+  the CI run of 2ceb507, but the
+  post script rejected the 200 ns run at tt at once ("step 1: input units
+  [0] ... are on"), so the enables as saved no longer showed the sequence.
+* Nodesets for the mismatch samples' operating points. From sample 1's
+  solution at code 0, sample 2 and sample 5 converged at code 0 in 7 Newton
+  iterations with plain Newton, against about 450 in gmin stepping, and to
+  the same node voltages within 1e-9 V. But a nodeset holds for one circuit
+  load and the deck switches the codes with ``alter``: code 0's nodesets
+  at code 1 ended in a singular matrix and gmin stepping (562 iterations),
+  and nodesets on the bias nodes alone or on all but the arrays' nodes did
+  not help either. A deck that loads the circuit once for each code, with
+  that code's nodesets from a committed generator, is the lead; it is not
+  built, and each load costs about 4.5 s of parsing.
+* In one trial, three of ten testmode runs started at the same moment hung
+  at their start with "mismatched XSPICE/co-simulator input counts: 7/0",
+  the Icarus side never starting; started again one by one they ran. No CI
+  run has shown it; signoff's three-minute limit on the testmode bench
+  would fail such a run rather than wait.
+

@@ -34,10 +34,11 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - Unit tail w = 3u, l = 8u (24 um2), every unit device its own
        instance, the input pair at l = 4u and the pass gates at l = 1u.
      - Row cutoff_ratio (mismatch bench, 40 samples at ss_1p08V_m40C),
-       clean-clone CI of c3832b3: worst 2.50% against 5%, sample 14, every
-       operating point by gmin stepping. Stretch row unit_gm_spread (unit
-       bench, 40 samples there): sigma of unit 0's gm against its array's
-       mean 0.612% against the 0.6% budget in that run, on the extracted
+       clean-clone CIs of c3832b3 and 2ceb507: worst 2.50% against 5%,
+       sample 14, every operating point by gmin stepping. Stretch row
+       unit_gm_spread (unit bench, 40 samples there): sigma of unit 0's gm
+       against its array's mean 0.612% against the 0.6% budget in those
+       runs, on the extracted
        array, where each input device is two fingers of 0.75 um; the same
        bench read 0.509% and 0.406% in runs whose bias block had other
        devices, which shifts every sample's draws (0.48% on the schematic
@@ -362,7 +363,16 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        without its operating-point fold cut the mismatch samples by a
        quarter (2,041 s for the whole CI of 0b8f4ad) but stranded one
        operating point and was taken back (design notes, Operating points
-       that fold at the trim loop). Open.
+       that fold at the trim loop). Then the trim loop's start-up sensing
+       vrep, gmin steps of at most 12 iterations, 50 ns steps in the
+       startup runs, one operating point for the model array deck's three
+       AC points, and the flow and tests on eight cores: the clean-clone
+       run of 2ceb507 took 2,065 s (spec check 1,673 s for about 11,400
+       CPU seconds, faults 221 s), with every figure as before, on a
+       machine that ran the unchanged benches 1.15 to 1.5 times slower
+       than the day before. The calibration's five runs still start 10.8
+       minutes into the check and end it (design notes, CI time with the
+       start-up on vrep). Open.
    * - K5
      - With its own enable word, an input cell left at the thermometer
        code in test mode pairs input unit 0 with every g2 unit, every pair

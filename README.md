@@ -56,7 +56,7 @@ controller's strobe.
 ## Results
 
 Figures from the full sign-off run `signoff run signoff/torgm.toml` of a
-clean-clone `.ci/run` of c3832b3, with the start-up calibration,
+clean-clone `.ci/run` of 2ceb507, with the start-up calibration,
 over the five corners of the locked limits: tt (1.20 V, 27 C), ss at 1.08 V
 with wcs passives at -40 C and at 85 C, and ff at 1.32 V with bcs passives
 at 85 C and at -40 C. Every whole-circuit row runs on the drawn unit array,
@@ -86,7 +86,7 @@ sweeps.
 | Supply current, code 7 | at most 500 uA | 462 uA | tt | extracted array | met |
 | Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971) | ss, 85 C | extracted array | met |
 | Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 69.3 deg | ff, -40 C | extracted array | met |
-| Start-up to output common mode within 20 mV | at most 20 us | 10.2 us | ss, 85 C | extracted array | met |
+| Start-up to output common mode within 20 mV | at most 20 us | 10.1 us | ss, 85 C | extracted array | met |
 | Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 2.04% | ff, 85 C | model against extracted array | met |
 | Model cutoff against the schematic, every code | at most 5% | 1.93% | ff, 85 C | model against schematic | met |
 | Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
@@ -108,7 +108,7 @@ The project's own calibration rows, judged the same way in the same run:
 The stretch row unit_gm_spread (sigma of one unit's gm over its array's
 mean, 40 samples at ss, -40 C) reads 0.612% against its 0.6% budget and
 gates nothing. It moves with the samples' draws: 0.41% in the clean-clone
-CI of 0b8f4ad, whose bias block had other devices. In that run all five planted faults were caught: a unit tail
+CI of 0b8f4ad, whose bias block had other devices. In the run of 2ceb507 all five planted faults were caught: a unit tail
 at half width in the layout and the schematic (cutoff_c7), one dummy-pair
 gate on the wrong input (lvs of gm_array), the damping cell's outputs
 uncrossed (testmode), the thermometer decode one unit short (logic_bench)
@@ -138,10 +138,12 @@ commands below install the Python packages they use.
                    # at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check` and prints its wall time: 2,384 s on eight
-cores in the clean-clone run of c3832b3, of which the sign-off's spec check
-took 1,888 s (about 224 CPU minutes), still over the 30-minute aim; the
-design notes, CI time after the operating-point work, break it down. Longer runs stay outside CI and record their results in doc/:
+`.ci/run` calls `make check` and prints its wall time: 2,065 s on eight
+cores in the clean-clone run of 2ceb507, of which the sign-off's spec check
+took 1,673 s (about 190 CPU minutes), still over the 30-minute aim on that
+machine, which ran the unchanged benches 1.15 to 1.5 times slower than the
+day before (2,384 s for c3832b3 then); the design notes, CI time with the
+start-up on vrep, break it down. Longer runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
