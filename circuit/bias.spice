@@ -98,7 +98,8 @@ xcg vdac vss cap_cmim w=36.5u l=36.5u
 * can carry about four times what xst2 sinks, so st sits near vdd and xst3 is
 * off. xst1 sensed vbp before; in gmin stepping xrd held vbp near 0.58 V in
 * that state, the start-up stayed half off, and the whole circuit's operating
-* point at ss, -40 C took 878 Newton iterations against 511 now.
+* point at ss, -40 C took 878 Newton iterations against 511 with xst1 on
+* vrep (mismatch sample 1, code 0, ngspice's 50 iterations a gmin step).
 xst1 st vrep vdd vdd sg13_lv_pmos w=0.6u l=4u m=2
 xst2 st ibias st2 vss sg13_lv_nmos w=0.5u l=8u
 xst2b st2 ibias vss vss sg13_lv_nmos w=0.5u l=8u
