@@ -1185,11 +1185,14 @@ start-up on vrep           4,501 to 5,091   95 to 114 s
 both                       3,143 to 3,948   71 to 86 s
 =========================  ===============  =========================
 
-with every ratio error the same to three or four digits. Limits of 10, 15,
-20, 25 and 35 were also tried on one operating point: 8 and 10 took more
-iterations than 50, 12 and 15 the fewest. The model bench's array deck at
-ss, 1.08 V, -40 C took 20,952 iterations in place of 32,263, and the ac
-deck at tt 2,086 in place of 3,942 (52 s against 97 s, run side by side).
+with every ratio error the same to three or four digits. Limits of 8, 10,
+15, 25, 35 and 100 were also tried on one operating point of the former
+circuit: 12 and 15 took the fewest (439 against 878 at 50) and 8 the most
+(1,404); with the start-up on vrep, 20 took 5% more than 12 over the eight
+samples. With itl2 alone the model bench's array deck at ss, 1.08 V,
+-40 C took 20,952 iterations in place of 32,263, and with both changes
+the ac deck at tt took 2,086 in place of 3,942 (52 s against 97 s, run
+side by side).
 
 Where the calibration transient spends its time points
 ------------------------------------------------------
