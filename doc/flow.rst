@@ -148,7 +148,9 @@ Results
 -------
 The figures below come from one run of ``make logic`` on this branch with
 two cores, followed by ``signoff sim signoff/torgm.toml flow --corner
-tt_1p20V_27C`` on the routed layout with extracted parasitics.
+tt_1p20V_27C`` on the routed layout with extracted parasitics. The
+clean-clone CI of 2ceb507, with the flow on eight threads, read the same
+slacks (0.308 ns slow, 0.100 ns fast) and no violation.
 
 =========================  ============================================================
 Figure                     Value
