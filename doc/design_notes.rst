@@ -1264,6 +1264,12 @@ cal_cutoff open and all five planted faults caught:
   test, 1,673 s for the spec check and 221 s for the faults. Every figure
   of the results table is the same as in the run of c3832b3 but the
   startup row's, 10.147 us against 10.15 us.
+* bffc2b2 (comments and documents only since 2ceb507), an hour later:
+  2,356 s, of which 223 s to build and test, 1,836 s for the spec check
+  and 298 s for the faults, with the same table line for line. Its
+  calibration transients took 814 to 959 s against 793 to 904 s, for the
+  same iterations, and the calibration's runs started 12.2 minutes into
+  the check.
 
 Mean CPU seconds a run, from the run folders, against the run of 362408e
 the day before:

@@ -370,7 +370,8 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        run of 2ceb507 took 2,065 s (spec check 1,673 s for about 11,400
        CPU seconds, faults 221 s), with every figure as before, on a
        machine that ran the unchanged benches 1.15 to 1.5 times slower
-       than the day before. The calibration's five runs still start 10.8
+       than the day before, and the run of bffc2b2 an hour later 2,356 s
+       with the same figures. The calibration's five runs still start 10.8
        minutes into the check and end it (design notes, CI time with the
        start-up on vrep). Open.
    * - K5

@@ -140,10 +140,11 @@ commands below install the Python packages they use.
 
 `.ci/run` calls `make check` and prints its wall time: 2,065 s on eight
 cores in the clean-clone run of 2ceb507, of which the sign-off's spec check
-took 1,673 s (about 190 CPU minutes), still over the 30-minute aim on that
-machine, which ran the unchanged benches 1.15 to 1.5 times slower than the
-day before (2,384 s for c3832b3 then); the design notes, CI time with the
-start-up on vrep, break it down. Longer runs stay outside CI and record their results in doc/:
+took 1,673 s (about 190 CPU minutes), and 2,356 s for the same benches an
+hour later. That is still over the 30-minute aim on this machine, which ran
+the unchanged benches 1.15 to 1.5 times slower than the day before (2,384 s
+for c3832b3 then); the design notes, CI time with the start-up on vrep,
+break it down. Longer runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
