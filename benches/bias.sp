@@ -51,13 +51,14 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends inverter
 
 * Each unit and slice is a copy of the device that mirrors the line, drain
-* at its usual voltage: 16 loads and tails, 4 cmfb sinks, two follower tails.
+* at its usual voltage: 16 loads and tails, the cmfb slices' 20 sinks with
+* the sense tails (56 sink widths), two follower tails.
 .subckt bias_load vdd dl vbp vbn vbn_cmfb vbnf vss
 xl dl vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=32
 vdl dl vss 0.7
 xt dt vbn vss vss sg13_lv_nmos w=3u l=8u m=16
 vdt dt vss 0.3
-xc dc vbn_cmfb vss vss sg13_lv_nmos w=0.75u l=8u m=16
+xc dc vbn_cmfb vss vss sg13_lv_nmos w=0.75u l=8u m=76
 vdc dc vss 0.3
 xf df vbnf vss vss sg13_lv_nmos w=2u l=1u m=2
 vdf df vss 0.5

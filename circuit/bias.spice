@@ -130,6 +130,10 @@ xtp vbn vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=16
 xtd vbn vbn vss vss sg13_lv_nmos w=3u l=8u m=4
 
 * common-mode amplifiers' bias, 2.5 uA into four cmfb slice sinks in parallel
+* The sinks' drains sit on the cmfb outputs, 0.17 V above this diode at tt
+* and 0.35 V at ff, 1.32 V, 85 C, which lifted their current 5.5% and 12%
+* above the unit loads' share. The diode is 7.6 um long against their 8 um,
+* so that the sinks' excess is taken out at tt.
 xcmp vbn_cmfb vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=4
-xcmd vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=0.75u l=8u m=4
+xcmd vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=0.75u l=7.6u m=4
 .ends bias

@@ -21,8 +21,8 @@ xg2 outp outn n1n n1p vbn vbp load1 pair_en0 pair_en1 pair_en2 pair_en3 pair_en4
 
 * common-mode loops, node 1 on pair_enable (g2, and in or cal alike) and node 2
 * on loop_enable (g1)
-xcm1 n1p n1n vref cmfb1 vbn_cmfb pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 vdd vss cmfb sense=1
-xcm2 outp outn vref cmfb2 vbn_cmfb loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7 vdd vss cmfb sense=6
+xcm1 n1p n1n vref cmfb1 vbn_cmfb pair_en0 pair_en1 pair_en2 pair_en3 pair_en4 pair_en5 pair_en6 pair_en7 vdd vss cmfb sense=1 ratio=3
+xcm2 outp outn vref cmfb2 vbn_cmfb loop_en0 loop_en1 loop_en2 loop_en3 loop_en4 loop_en5 loop_en6 loop_en7 vdd vss cmfb sense=6 ratio=2
 
 * input common mode, 2 x 250 kOhm so the filter follows its source's 0.7 V
 xrcp inp vref vss rhigh w=0.5u l=90u

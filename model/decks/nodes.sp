@@ -17,7 +17,7 @@ xnode1p n1p 0 node1_cap
 xnode1n n1n 0 node1_cap
 * the calibration cell's outputs, off as in normal mode
 xcal 0 0 vref n1p n1n vbn vbp vdd 0 vdd 0 cal_cell
-xcm1 n1p n1n vref cm1 vbn_cmfb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 cmfb sense=1
+xcm1 n1p n1n vref cm1 vbn_cmfb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 cmfb sense=1 ratio=3
 vcm1 cm1 0 {vdd-0.45}
 
 * node 2: C2 with its lead and wiring, the sense, and the followers into
@@ -26,7 +26,7 @@ vn2p n2p 0 dc 0.7 ac 0.5
 vn2n n2n 0 dc 0.7 ac -0.5
 xnode2p n2p 0 node2_cap
 xnode2n n2n 0 node2_cap
-xcm2 n2p n2n vref cm2 vbn_cmfb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 cmfb sense=6
+xcm2 n2p n2n vref cm2 vbn_cmfb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 cmfb sense=6 ratio=2
 vcm2 cm2 0 {vdd-0.45}
 * the calibration comparator's gates, its strobe held low
 xcmp n2p n2n 0 decision vdd 0 comparator
