@@ -121,7 +121,12 @@ Every enable word is the thermometer code of code+1 units, so every cell
 has code+1 units on and the cutoff scales with the code. With cal_en low
 the cutoff is not trimmed. Over the five sign-off corners it spans -20% (ss, 1.08 V, 85 C)
 to +17% (ff, 1.32 V, -40 C) of its nominal value, inside the 25% window,
-and its ratio from code to code holds within 2.6% under mismatch.
+and its ratio from code to code stays within the 5% row over 40 mismatch
+samples at ss, 1.08 V, -40 C. Q is \|H(f90)\|/\|H(0)\| at node 2, the
+followers' input, with f90 the frequency of -90 deg phase (ac bench),
+because the followers' pole adds phase at the output, where a
+second-order fit of outp - outn reads a higher Q although the output shows
+no peaking.
 
 Calibration
 -----------
@@ -142,7 +147,11 @@ is 1.042 times lower, which moves the lock from the quarter-point crossing
 rises 355 clocks after cal_en (44.35 us at 8 MHz, calibration bench at five
 corners), and the code's own enables return with the trim held. The input
 is ignored during the search. The calibrated cutoff is (code+1) x
-f_clk/16, so it follows the clock. With cal_en low the trim is at its
+f_clk/16 at the supply and temperature where the calibration ran. The trim
+is then held, so the cutoff moves with supply and temperature as the
+untrimmed one does (after a calibration at tt, 1.20 V, 27 C, the model
+sweep puts it 6.5 to 8% lower at 1.08 V, 85 C), and the calibration must run
+again after either changes. With cal_en low the trim is at its
 reset code 12, within 1.8% of the untrimmed current (bias bench, five
 corners), and the filter keeps the untrimmed cutoff of the results below.
 test_en has priority, and test mode runs with the trim held.
@@ -244,7 +253,7 @@ of the Python model.
      - ss, 85 C
      - extracted array
      - met, outside the 12% stretch at ss, 85 C and ff, -40 C
-   * - Q, every code
+   * - Q at node 2, \|H(f90)\|/\|H(0)\|, every code
      - 0.601 to 0.813
      - 0.672 (greatest 0.731)
      - ss, 85 C

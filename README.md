@@ -8,7 +8,7 @@ is eight unit transconductors, and code n switches n+1 of them on by their bias
 gates alone, so no switch sits in the signal path. A test mode steps the tester
 through every input and second-gyrator unit pair, and a start-up calibration
 against the 8 MHz clock trims the units' bias current so that the cutoff
-follows (code+1) x f_clk/16.
+is (code+1) x f_clk/16 at the supply and temperature of the calibration.
 
 ## Block diagram
 
@@ -76,7 +76,7 @@ sweeps.
 | Rejection of 8 MHz against 200 kHz, code 3 (function) | at least 18 dB | 22.8 dB | ff, -40 C | extracted array | met |
 | Cutoff, code 0, untrimmed | 0.375 to 0.625 MHz | 0.399 MHz (0.568 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Cutoff, code 7, untrimmed | 3.0 to 5.0 MHz | 3.169 MHz (4.615 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
-| Q, every code | 0.601 to 0.813 | 0.672 (greatest 0.731) | ss, 85 C | extracted array | met |
+| Q at node 2, \|H(f90)\|/\|H(0)\|, every code | 0.601 to 0.813 | 0.672 (greatest 0.731) | ss, 85 C | extracted array | met |
 | Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.50% (sample 14) | ss, -40 C | extracted array | met |
 | Samples with offset within 15 mV | at least 95% | 100% | ss, -40 C | extracted array | met |
 | HD3, 200 mVpp, 100 kHz, code 7 | at most -30 dBc | -45.2 dBc | ss, -40 C | extracted array | met, and within the -36 dBc stretch |
