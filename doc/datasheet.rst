@@ -102,7 +102,7 @@ Operating conditions
      - 8 MHz
      - test mode and calibration
    * - Supply current
-     - 462 uA at code 7, tt
+     - 474 uA at code 7, tt
      - sign-off run, extracted array
 
 Power-up. test_en and cal_en must be held low for at least two clock
@@ -173,21 +173,21 @@ test_en has priority, and test mode runs with the trim held.
      - 27
      - 5
    * - Worst cutoff error over the codes
-     - 1.44%
+     - 1.45%
      - 0.39%
-     - 3.26% (code 0)
-     - 9.25% (code 7)
-     - 2.36%
+     - 3.30% (code 0)
+     - 10.09% (code 7)
+     - 2.38%
    * - Node 2 at 2 MHz
-     - 34.2 mV
-     - 31.7 mV
-     - 33.3 mV
-     - 51.8 mV
-     - 17.9 mV
+     - 34.4 mV
+     - 31.8 mV
+     - 33.4 mV
+     - 51.7 mV
+     - 18.1 mV
 
-At ss, 1.08 V, 85 C the calibrated cutoff stays 6.7 to 9.3% low, outside
+At ss, 1.08 V, 85 C the calibrated cutoff stays 6.8 to 10.1% low, outside
 the 5% row, because even the largest trim code leaves the code-3 cutoff at
-1.868 MHz there: the unit tails run out of headroom at 1.5 times their
+1.849 MHz there: the unit tails run out of headroom at 1.5 times their
 current, and Q at code 3 is 0.68. Both rows (cal_cutoff, trim_reach) are on
 the pending list.
 
@@ -207,7 +207,7 @@ Results
 -------
 
 The table holds the figures of the full sign-off run of the clean-clone
-``.ci/run`` of 2ceb507, with the start-up calibration, over the
+``.ci/run`` of cebe21c, with the start-up calibration, over the
 five corners of the locked limits (tt at 1.20 V and 27 C; ss at 1.08 V with
 wcs passives at -40 C and 85 C; ff at 1.32 V with bcs passives at 85 C and
 -40 C). "Extracted array" means that the four gm_array instances are the
@@ -243,13 +243,13 @@ of the Python model.
      - met
    * - Cutoff, code 0, untrimmed
      - 0.375 to 0.625 MHz
-     - 0.399 MHz (0.568 at ff, -40 C)
+     - 0.399 MHz (0.569 at ff, -40 C)
      - ss, 85 C
      - extracted array
      - met, outside the 12% stretch at ss, 85 C and ff, -40 C
    * - Cutoff, code 7, untrimmed
      - 3.0 to 5.0 MHz
-     - 3.169 MHz (4.615 at ff, -40 C)
+     - 3.171 MHz (4.630 at ff, -40 C)
      - ss, 85 C
      - extracted array
      - met, outside the 12% stretch at ss, 85 C and ff, -40 C
@@ -261,7 +261,7 @@ of the Python model.
      - met
    * - Cutoff ratio error, codes 0 to 6, 40 samples
      - at most 5%
-     - 2.50% (sample 14)
+     - 2.51% (sample 14)
      - ss, -40 C
      - extracted array
      - met
@@ -297,7 +297,7 @@ of the Python model.
      - met
    * - Supply current, code 7
      - at most 500 uA
-     - 462 uA
+     - 474 uA
      - tt
      - extracted array
      - met
@@ -307,27 +307,27 @@ of the Python model.
      - ss, 85 C
      - extracted array
      - met
-   * - Common-mode loop phase margin, codes 0 and 7
+   * - Common-mode loop phase margin, codes 0 and 7, by double injection
      - at least 55 deg
-     - 69.3 deg
+     - 62.1 deg (node 1, code 0)
      - ff, -40 C
      - extracted array
      - met
    * - Start-up to output common mode within 20 mV
      - at most 20 us
-     - 10.1 us
+     - 10.2 us
      - ss, 85 C
      - extracted array
      - met
    * - Model cutoff against the transistors, every code (model_cutoff)
      - at most 5%
-     - 2.04%
+     - 2.00%
      - ff, 85 C
      - model against extracted array
      - met
    * - Model cutoff against the schematic, every code
      - at most 5%
-     - 1.93%
+     - 1.89%
      - ff, 85 C
      - model against schematic
      - met
@@ -362,7 +362,7 @@ of the Python model.
      - extracted array
      - met
 
-The project's own calibration rows, in the same run:
+The project's own rows, in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +376,7 @@ The project's own calibration rows, in the same run:
      - Status
    * - Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff)
      - at most 5%
-     - 9.25% (code 7); 0.39 to 3.26% at the other corners
+     - 10.09% (code 7); 0.39 to 3.30% at the other corners
      - ss, 85 C
      - extracted array, controller co-simulated
      - pending
@@ -388,7 +388,7 @@ The project's own calibration rows, in the same run:
      - met
    * - Trim reach beyond 2 MHz at code 3 (trim_reach)
      - at least 5%
-     - -6.58%; 8.9 to 22.0% at the other corners
+     - -7.56%; 8.9 to 22.0% at the other corners
      - ss, 85 C
      - extracted array
      - pending
@@ -404,8 +404,14 @@ The project's own calibration rows, in the same run:
      - ss, -40 C
      - schematic
      - met
+   * - Common-mode loop phase margin against the budget (cmfb_pm_budget)
+     - at least 60 deg
+     - 62.1 deg
+     - ff, -40 C
+     - extracted array
+     - met
 
-The stretch row unit_gm_spread reads 0.612% against its 0.6% budget, and
+The stretch row unit_gm_spread reads 0.613% against its 0.6% budget, and
 the 12% stretch rows of the cutoff are missed at ss, 85 C and ff, -40 C;
 stretch rows gate nothing. All five planted faults were caught in that run
 (unit tail at half width by cutoff_c7, dummy-pair gate on the wrong input

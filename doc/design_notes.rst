@@ -353,10 +353,13 @@ the sign-off configuration, and CI does not run it.
      - the rppd leads over-correct the most on the fastest units
 
 The figures below are from the extracted array with every other block as
-its schematic, made by ``make crossings JOBS=4``, which runs ``signoff sim
+its schematic, made by ``make crossings``, which runs ``signoff sim
 review/crossings.toml unit cmfb follower ac startup --corner
-ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs -j 4 --out
-build/signoff/crossings`` on the final capacitors and leads. The cutoff ratio error is code k's cutoff over
+ff_1p08V_85C,ss_1p20V_85C_bcs,ff_1p32V_m40C_wcs --out
+build/signoff/crossings``. The cmfb, follower, ac and startup rows are from
+its run on 5744377, with the sliced cmfb outputs; the unit rows are from an
+earlier run on the final capacitors and leads, and the unit bench, which
+has no cmfb, ran 40 mismatch samples in the later run. The cutoff ratio error is code k's cutoff over
 code 7's against (k+1)/8, the worst of codes 0 to 6, from the ac bench's
 figures of the same run.
 
@@ -395,10 +398,10 @@ figures of the same run.
      - 463.2, 0.396
      -
    * - cmfb
-     - pm_deg, node 1 and 2 at code 0, then at code 7
-     - 75.1, 76.6, 96.8, 69.9
-     - 75.4, 76.6, 92.9, 69.1
-     - 73.2, 72.3, 85.5, 63.8
+     - pm_deg by double injection, node 1 and 2 at code 0, then at code 7
+     - 66.8, 75.2, 86.2, 72.4
+     - 66.8, 75.0, 83.4, 71.9
+     - 65.5, 74.2, 77.6, 71.8
      - cmfb_pm, met
    * - follower
      - pm_deg
@@ -420,41 +423,41 @@ figures of the same run.
      -
    * - ac
      - fc_c0, fc_c7 (MHz)
-     - 0.520, 4.037
-     - 0.497, 4.003
-     - 0.481, 3.859
+     - 0.508, 3.947
+     - 0.488, 3.938
+     - 0.475, 3.818
      - cutoff_c0 to c7, met
    * - ac
      - cutoff against its nominal, over codes
-     - +0.7 to +3.9%
-     - -1.0 to +0.1%
-     - -3.9 to -3.5%
+     - -1.5 to +1.6%
+     - -2.6 to -1.5%
+     - -4.9 to -4.5%
      -
    * - ac
      - q, over codes
-     - 0.684 to 0.714
-     - 0.706 to 0.728
-     - 0.701 to 0.710
+     - 0.676 to 0.706
+     - 0.700 to 0.722
+     - 0.696 to 0.706
      - q, met
    * - ac
      - cutoff ratio error, worst code
-     - +2.98% (code 0)
+     - +2.93% (code 0)
      - -1.07% (code 1)
-     - -0.34% (code 0)
+     - -0.40% (code 0)
      -
    * - startup
      - settle_us: supply ramp at codes 0 and 7, then nodes from vss and
        vdd at code 0, then at code 7
-     - 8.67, 8.35, 1.72, 2.66, 0.75, 0.68
-     - 8.75, 7.33, 1.67, 3.66, 0.63, 0.81
-     - 7.49, 7.00, 1.07, 8.03, 0.72, 1.30
+     - 8.66, 7.93, 1.78, 2.71, 0.70, 0.69
+     - 8.97, 7.58, 1.72, 3.70, 0.69, 0.80
+     - 7.43, 6.69, 1.10, 8.07, 0.96, 1.29
      - startup, met
 
 Every block works at the three crossings and every locked row that these
 benches hold is met. Two figures are worth a look. At ff_1p08V_85C the unit
 bench reads unit 0's gm at code 0 5.5% above its share at code 7, the
 same as at ff_1p32V_85C, so that effect follows process and temperature
-and not the supply (see below). The ac bench shows it as a +3.0% code-0
+and not the supply (see below). The ac bench shows it as a +2.9% code-0
 ratio error there. The kit's rppd and rhigh models warn that the followers' nulling
 resistors and the input common-mode resistors exceed their vmax during the
 operating point's gmin stepping at ss_1p20V_85C_bcs and ff_1p32V_m40C_wcs,
@@ -1325,3 +1328,89 @@ Also tried, and not taken:
   run has shown it; signoff's three-minute limit on the testmode bench
   would fail such a run rather than wait.
 
+
+Common-mode loops read by a voltage injection alone
+---------------------------------------------------
+The cmfb bench opened each common-mode loop between the cmfb output and the
+loads it drives with a series voltage source, and read the loop gain as
+-v(cmfb)/v(load). That holds only where the driving side's impedance is far
+below the driven side's. Here the driving side is the slices' PMOS diode,
+4.95 uS with 77 fF of its own at code 0 on node 1 (ff, 1.32 V, -40 C), and
+the driven side is the vcm gates and pass gates of three units plus the
+off units' pass gates, 370 fF. The two are equal near 2 MHz, under the
+loop's 3 MHz crossover, so the pole they make was driven from an ideal
+source in the bench and dropped out. That loop read 72.5 deg where it had
+29.2 deg (the bench's worst reading was 69.3 deg), and node 1 missed the
+locked 55 deg at every corner, node 2 at code 7 at tt and both ff corners
+(45.3 deg at ff, -40 C).
+
+The bench now measures each loop by Middlebrook's double injection at the
+same cut: a voltage run gives Tv, a current run with a shunt source gives Ti
+from the current into the cmfb side, and T = (Tv Ti - 1)/(Tv + Ti + 2). It
+also prints \|Zcmfb/Zload\| at the crossover (load_ratio), the error a
+voltage injection alone would make. A test runs the bench's control block
+on a linear stand-in of each loop with a known margin, where a voltage
+injection alone reads 30 deg too high.
+
+The fix is at the cmfb output. A slice of node 1 had one unit-load diode
+for the six unit-load gates it mirrors to, so the pole sat near a seventh
+of the load device's fT, plus the fixed parasitics at code 0. A slice is now ratio
+unit-load diodes (with ratio sinks), three on node 1 and two on node 2: the
+slice conductance rises by the ratio, the driven capacitance by much less,
+and the loop's gain, which goes as the sense current over the slice
+current, falls by the ratio. On node 1 at code 0, ff, -40 C the driving
+side is now 13.2 uS with 170 fF (the off slices' diodes add about 6 fF
+each), and the crossover falls from 3.0 to 1.9 MHz. Trials on the double
+injection at ff_1p32V_m40C (node 1 and 2 at code 0, then at code 7), with
+sense as in the biquad unless given:
+
+===========================================  ==========================
+Slices (node 1, node 2), node 2's sense      Phase margin (deg)
+===========================================  ==========================
+1, 1, sense 6 (before)                       29.2, 62.5, 34.6, 45.3
+2, 2, sense 3                                48.6, 76.1, 60.5, 78.6
+3, 1, sense 3                                61.5, 65.1, 75.2, 61.1
+3, 2, sense 3                                61.6, 76.1, 75.3, 78.6
+4, 2, sense 3                                69.6, 76.1, 82.9, 78.7
+3, 2, sense 6, reference 7.6 um (taken)      62.1, 70.9, 75.4, 68.0
+===========================================  ==========================
+
+Lowering the loop gain by the ratio also lowers its DC gain, and the
+common-mode error of each node at code 7 grows with it. The slice sinks
+sit with their drains on the cmfb output, 0.17 V above their reference
+diode at tt and 0.35 V at ff, 1.32 V, 85 C, and carried 5.5% and 12% more
+than the unit loads' share, which the loop had to take out. The
+reference diode is now 7.6 um long against the sinks' 8 um, which centres
+that excess at tt. Node 1's common-mode error at code 7 (operating points
+of the cmfb deck, mV):
+
+============================  =====  ==========  ==========  ==========  ==========
+Slices on node 1 and 2        tt     ss, -40 C   ff, 85 C    ss, 85 C    ff, -40 C
+============================  =====  ==========  ==========  ==========  ==========
+1, 1 (before)                 10.8   6.4         25.4        4.3         14.6
+3, 1                          27.1   20.7        61.8        19.4        28.9
+3, 2, reference 7.6 um        12.4   11.3        42.0        2.8         18.0
+============================  =====  ==========  ==========  ==========  ==========
+
+The oppoint bench (codes 0 and 7, input common mode at 0.65 and 0.75 V
+and +-100 mV differential) reads node 1 within 20.6 mV of vref at ss,
+1.08 V, -40 C against 9.7 mV before, and within -13.6 to +23.4 mV at ss,
+1.08 V, 85 C against -2.5 to +12.3 mV. The cmfb devices' worst saturation
+margin is 61.8 mV at -40 C against 59.4 mV, and at 85 C node 2's vref-side
+sense devices stay in triode as before (by 34.4 mV against 37.0).
+Node 2 keeps its sense of 6, so its error stays within 1 mV of what it was
+(11.8 mV at ff, 1.32 V, 85 C against 11.2). Halving node 2's sense instead
+saves 30 uA but put its error at 19 mV there, too close to the start-up
+row's 20 mV on the output common mode. The slices add 11 uA at code 7
+(supply bench at tt, 473.5 against 462.2 uA). In the clean-clone CI of
+cebe21c every locked row was met. Besides the supply, the start-up moved
+from 10.15 to 10.23 us (ss, 1.08 V, 85 C) and the model's agreement from
+2.04 to 2.00% (1.93 to 1.89% against the schematic), and every other
+locked figure stayed within 0.5% of the run of 2ceb507. Two pending
+figures move at ss, 1.08 V, 85 C. At the largest trim code node 1 sits
+10.4 mV above vref against 3.4 mV, its loads lose that much of their
+little headroom, and the trim bench's code-3 cutoff at trim 31 falls from
+1.8685 to 1.8488 MHz
+(trim_reach -7.56% against -6.58%). The search still ends at trim 27, and
+the calibrated cutoff's worst code reads 10.09% against 9.25%
+(cal_cutoff).

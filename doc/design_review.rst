@@ -8,8 +8,10 @@ way, with its CI and some benches run under extra corners (rows V1 to V8),
 and the changed plan for the corners, the drawn array, the model and the
 logic went to one more reviewer who looked for faults between the parts
 (rows C1 to C5). The review of the start-up calibration's plan gave rows
-K1 to K5, which the first cut of the calibration answers. The table keeps
-each finding, the fix and the run that covers it.
+K1 to K5, which the first cut of the calibration answers. Rows A1 and A2
+are faults found later by reading the landed design and its documents
+against its own runs. The table keeps each finding, the fix and the run
+that covers it.
 
 Unless a row says otherwise, figures are from the full sign-off run
 ``signoff run signoff/torgm.toml`` that CI makes, over the five corners,
@@ -35,10 +37,10 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        instance, the input pair at l = 4u and the pass gates at l = 1u.
      - Row cutoff_ratio (mismatch bench, 40 samples at ss_1p08V_m40C),
        clean-clone CIs of c3832b3 and 2ceb507: worst 2.50% against 5%,
-       sample 14, every operating point by gmin stepping. Stretch row
-       unit_gm_spread (unit bench, 40 samples there): sigma of unit 0's gm
-       against its array's mean 0.612% against the 0.6% budget in those
-       runs, on the extracted
+       sample 14 (2.51% in that of cebe21c), every operating point by gmin
+       stepping. Stretch row unit_gm_spread (unit bench, 40 samples there):
+       sigma of unit 0's gm against its array's mean 0.612% against the
+       0.6% budget in those runs (0.613% in cebe21c's), on the extracted
        array, where each input device is two fingers of 0.75 um; the same
        bench read 0.509% and 0.406% in runs whose bias block had other
        devices, which shifts every sample's draws (0.48% on the schematic
@@ -67,11 +69,12 @@ both slow corners, and ``make crossings`` the crossings outside CI.
      - The common-mode loop's crossover and second pole move with the code,
        a spread of 64 between codes 0 and 7.
      - Medium (cmfb_pm, startup)
-     - cmfb output diode in eight slices switched by the enables; node 2's
-       sense pairs six times node 1's.
-     - cmfb bench, both nodes at codes 0 and 7: phase margin 62.8 to 98.5
-       deg over the five corners (least at ff_1p32V_m40C), crossovers 1.7
-       to 4.6 MHz.
+     - cmfb output diode in eight slices switched by the enables, three
+       unit-load diodes a slice on node 1 and two on node 2; node 2's sense
+       pairs six times node 1's.
+     - cmfb bench by double injection, both nodes at codes 0 and 7: phase
+       margin 62.1 to 92.5 deg over the five corners (least at
+       ff_1p32V_m40C, node 1, code 0), crossovers 1.3 to 3.3 MHz.
    * - R5
      - cmfb sense pairs in triode at ss, -40 C with strong-inversion PMOS
        diodes on their drains.
@@ -82,7 +85,7 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        common mode at 0.65 and 0.75 V and +-100 mV differential: worst
        saturation margin 59.8 mV, on node 2's sense device xcm2.xa1 at
        code 7 and 0.75 V, over every analog device that the netlist holds
-       (row V3). The first runs found the reference's cascode in triode and
+       (row V3); 61.8 mV there with the cmfb slices of A1. The first runs found the reference's cascode in triode and
        the cmfb out of range; see the design notes.
    * - R6
      - Short-channel pass switches barely conduct a 0.5 V bias line at ss,
@@ -104,7 +107,7 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        calibration's bias block, after the untrimmed branch got a cascode
        bias of its own (design notes, Followers starved after a supply
        ramp), 10.15 us at the latest (ss_1p08V_85C) in the clean-clone CI
-       of c3832b3.
+       of c3832b3, and 10.23 us in that of cebe21c.
    * - R8
      - Node capacitances were assumed; device capacitance is smaller than
        planned, so C1/C2 and Q drift low with the cap corner.
@@ -209,7 +212,7 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        ff, 1.32 V, -40 C.
      - Low (follower_pm, cmfb_pm)
      - None needed, as the corner is now locked and both rows hold there.
-     - follower_pm 60.4 deg and cmfb_pm 62.8 deg at ff_1p32V_m40C, the least
+     - follower_pm 60.4 deg and cmfb_pm 62.1 deg at ff_1p32V_m40C, the least
        of the five corners.
    * - V8
      - A clock held low as a PULSE of zero amplitude still set breakpoints
@@ -286,7 +289,8 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        with it off. Calibration bench (extracted array, five corners):
        node 2 carries 17.9 to 51.8 mV of fundamental at 2 MHz, and the
        calibrated cutoff lands within 0.39 to 3.26% at four corners
-       (ss_1p08V_85C in K2), in the clean-clone CI of c3832b3.
+       (ss_1p08V_85C in K2), in the clean-clone CI of c3832b3, and 0.39 to
+       3.30% in that of cebe21c.
    * - K2
      - The quarter-point crossing hardly moves with Q while the -3 dB
        point does, and a fixed count of trim steps for the harmonics'
@@ -302,7 +306,8 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        bench, clean-clone CI of c3832b3: cal_cutoff 0.39% (ss, -40 C),
        1.44% (tt), 2.36% (ff, -40 C), 3.26% (ff, 85 C, code 0); at
        ss_1p08V_85C 9.25% (code 7,
-       -8.49% at code 3), on the pending list with its attempts: Q 0.68
+       -8.49% at code 3), and 10.09% in the clean-clone CI of cebe21c
+       with the cmfb slices of A1, on the pending list with its attempts: Q 0.68
        there, the harmonic ratio worth 1.7% of gm where gm goes as I^0.4,
        and the trim's reach short of the nominal cutoff (K3).
    * - K3
@@ -316,7 +321,8 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        (circuit/bias.spice).
      - Bias bench: steps within 0.008 LSB, range 0.684 to 1.502 at five
        corners. Trim bench: reach 8.9 to 22.0% at four corners, -6.58%
-       at ss_1p08V_85C (code 31 gives 1.868 MHz at code 3). Oppoint bench
+       at ss_1p08V_85C (code 31 gives 1.868 MHz at code 3), -7.56% (1.849
+       MHz) with the cmfb slices of A1. Oppoint bench
        at trim 31 there (``make review``): every bias amplifier device
        with 57 mV or more, but the unit tails 84 to 90 mV in triode at a
        0.65 V input, so gm follows the current as I^0.4; the bias's
@@ -373,7 +379,10 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        than the day before, and the run of bffc2b2 an hour later 2,356 s
        with the same figures. The calibration's five runs still start 10.8
        minutes into the check and end it (design notes, CI time with the
-       start-up on vrep). Open.
+       start-up on vrep). The clean-clone run of cebe21c took 1,045 s
+       (spec check 796 s) on a host whose calibration transient at tt
+       took 347 s of analysis against 621 to 840 s before, so the aim is
+       met there but not yet on the slower host. Open.
    * - K5
      - With its own enable word, an input cell left at the thermometer
        code in test mode pairs input unit 0 with every g2 unit, every pair
@@ -388,3 +397,16 @@ both slow corners, and ``make crossings`` the crossings outside CI.
        it saw, as do a calibration cell left on and an input word a step
        behind. Testmode bench at tt (extracted array, co-simulated
        controller): pair gain 0.96885 to 0.96888, sequence accepted.
+   * - A1
+     - A voltage injection alone read the common-mode loops 40 deg high;
+       node 1 had 29 deg.
+     - High (cmfb_pm)
+     - Double injection; three and two diodes a cmfb slice.
+     - cmfb bench, five corners: 62.1 to 92.5 deg; row cmfb_pm_budget.
+   * - A2
+     - The datasheet left Q's point unnamed, gave one mismatch set's worst
+       as a bound, and had the calibrated cutoff follow supply and
+       temperature.
+     - Low (documents)
+     - Q at node 2 named; the 5% row cited; calibrate again.
+     - Datasheet, Normal operation and Calibration.

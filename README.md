@@ -56,7 +56,7 @@ controller's strobe.
 ## Results
 
 Figures from the full sign-off run `signoff run signoff/torgm.toml` of a
-clean-clone `.ci/run` of 2ceb507, with the start-up calibration,
+clean-clone `.ci/run` of cebe21c, with the start-up calibration,
 over the five corners of the locked limits: tt (1.20 V, 27 C), ss at 1.08 V
 with wcs passives at -40 C and at 85 C, and ff at 1.32 V with bcs passives
 at 85 C and at -40 C. Every whole-circuit row runs on the drawn unit array,
@@ -74,41 +74,42 @@ sweeps.
 |---|---|---|---|---|---|
 | Passband gain, code 3, 200 kHz (function_tt) | -0.5 to 0.5 dB | -0.27 dB | tt | extracted array | met |
 | Rejection of 8 MHz against 200 kHz, code 3 (function) | at least 18 dB | 22.8 dB | ff, -40 C | extracted array | met |
-| Cutoff, code 0, untrimmed | 0.375 to 0.625 MHz | 0.399 MHz (0.568 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
-| Cutoff, code 7, untrimmed | 3.0 to 5.0 MHz | 3.169 MHz (4.615 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
+| Cutoff, code 0, untrimmed | 0.375 to 0.625 MHz | 0.399 MHz (0.569 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
+| Cutoff, code 7, untrimmed | 3.0 to 5.0 MHz | 3.171 MHz (4.630 at ff, -40 C) | ss, 85 C | extracted array | met, outside the 12% stretch at ss, 85 C and ff, -40 C |
 | Q at node 2, \|H(f90)\|/\|H(0)\|, every code | 0.601 to 0.813 | 0.672 (greatest 0.731) | ss, 85 C | extracted array | met |
-| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.50% (sample 14) | ss, -40 C | extracted array | met |
+| Cutoff ratio error, codes 0 to 6, 40 samples | at most 5% | 2.51% (sample 14) | ss, -40 C | extracted array | met |
 | Samples with offset within 15 mV | at least 95% | 100% | ss, -40 C | extracted array | met |
 | HD3, 200 mVpp, 100 kHz, code 7 | at most -30 dBc | -45.2 dBc | ss, -40 C | extracted array | met, and within the -36 dBc stretch |
 | Follower phase margin | at least 55 deg | 60.4 deg | ff, -40 C | schematic | met |
 | Follower bandwidth | at least 12 MHz | 33.4 MHz | ss, 85 C | schematic | met |
 | Output noise, code 7, to 4 MHz (.noise estimate) | at most 300 uV | 107 uV | tt | extracted array | met |
-| Supply current, code 7 | at most 500 uA | 462 uA | tt | extracted array | met |
+| Supply current, code 7 | at most 500 uA | 474 uA | tt | extracted array | met |
 | Test-mode pair gain, controller co-simulated | 0.9 to 1.1 | 0.958 (greatest 0.971) | ss, 85 C | extracted array | met |
-| Common-mode loop phase margin, codes 0 and 7 | at least 55 deg | 69.3 deg | ff, -40 C | extracted array | met |
-| Start-up to output common mode within 20 mV | at most 20 us | 10.1 us | ss, 85 C | extracted array | met |
-| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 2.04% | ff, 85 C | model against extracted array | met |
-| Model cutoff against the schematic, every code | at most 5% | 1.93% | ff, 85 C | model against schematic | met |
+| Common-mode loop phase margin, codes 0 and 7, by double injection | at least 55 deg | 62.1 deg (node 1, code 0) | ff, -40 C | extracted array | met |
+| Start-up to output common mode within 20 mV | at most 20 us | 10.2 us | ss, 85 C | extracted array | met |
+| Model cutoff against the transistors, every code (model_cutoff) | at most 5% | 2.00% | ff, 85 C | model against extracted array | met |
+| Model cutoff against the schematic, every code | at most 5% | 1.89% | ff, 85 C | model against schematic | met |
 | Controller bench mismatches (logic_bench) | 0 | 0 | one run | RTL in Icarus and Verilator, routed netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | RTL and routed netlist in Icarus | met |
 | Controller route and DRC violations after the stock flow | 0 | 0 | one run | routed layout | met |
 | Controller worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.308 ns slow, 0.100 ns fast | one run | routed layout, extracted by OpenRCX | met |
 | Array transconductance ratio, gm_array alone (gm_ratio) | at most 5% | 0.021% | ss, -40 C | extracted array | met |
 
-The project's own calibration rows, judged the same way in the same run:
+The project's own rows, judged the same way in the same run:
 
 | Row | Limit | Worst figure | Corner of the worst | Netlist | Status |
 |---|---|---|---|---|---|
-| Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff) | at most 5% | 9.25% (code 7); 0.39 to 3.26% at the other corners | ss, 85 C | extracted array, controller co-simulated | pending |
+| Calibrated cutoff, every code, against (code+1) x f_clk/16 (cal_cutoff) | at most 5% | 10.09% (code 7); 0.39 to 3.30% at the other corners | ss, 85 C | extracted array, controller co-simulated | pending |
 | Calibration time, cal_en to cal_done (cal_time) | at most 60 us | 44.35 us | every corner | extracted array, controller co-simulated | met |
-| Trim reach beyond 2 MHz at code 3 (trim_reach) | at least 5% | -6.58%; 8.9 to 22.0% at the other corners | ss, 85 C | extracted array | pending |
+| Trim reach beyond 2 MHz at code 3 (trim_reach) | at least 5% | -7.56%; 8.9 to 22.0% at the other corners | ss, 85 C | extracted array | pending |
 | Comparator decision at +-1 mV within one strobe (comparator_sign) | 1 | 1 | every corner | schematic | met |
 | Comparator offset sigma, 40 samples (comparator_offset) | at most 1 mV | 0.606 mV | ss, -40 C | schematic | met |
+| Common-mode loop phase margin against the budget (cmfb_pm_budget) | at least 60 deg | 62.1 deg | ff, -40 C | extracted array | met |
 
 The stretch row unit_gm_spread (sigma of one unit's gm over its array's
-mean, 40 samples at ss, -40 C) reads 0.612% against its 0.6% budget and
+mean, 40 samples at ss, -40 C) reads 0.613% against its 0.6% budget and
 gates nothing. It moves with the samples' draws: 0.41% in the clean-clone
-CI of 0b8f4ad, whose bias block had other devices. In the run of 2ceb507 all five planted faults were caught: a unit tail
+CI of 0b8f4ad, whose bias block had other devices. In the run of cebe21c all five planted faults were caught: a unit tail
 at half width in the layout and the schematic (cutoff_c7), one dummy-pair
 gate on the wrong input (lvs of gm_array), the damping cell's outputs
 uncrossed (testmode), the thermometer decode one unit short (logic_bench)
@@ -138,13 +139,15 @@ commands below install the Python packages they use.
                    # at each code
     make check     # builds everything, runs the project's tests and the sign-off
 
-`.ci/run` calls `make check` and prints its wall time: 2,065 s on eight
-cores in the clean-clone run of 2ceb507, of which the sign-off's spec check
-took 1,673 s (about 190 CPU minutes), and 2,356 s for the same benches an
-hour later. That is still over the 30-minute aim on this machine, which ran
-the unchanged benches 1.15 to 1.5 times slower than the day before (2,384 s
-for c3832b3 then); the design notes, CI time with the start-up on vrep,
-break it down. Longer runs stay outside CI and record their results in doc/:
+`.ci/run` calls `make check` and prints its wall time: 1,045 s on eight
+cores in the clean-clone run of cebe21c, of which the sign-off's spec check
+took 796 s and the planted faults 134 s. The host sets most of that: the
+calibration transient at tt, the longest single run, took 347 s of
+analysis there against 621 to 840 s in the clean-clone runs of 2ceb507
+(2,065 s) and bffc2b2 (2,356 s) on the days before, and the common-mode
+bench's double injection adds about 18 CPU s a corner. The design notes,
+CI time with the start-up on vrep, break the earlier runs down. Longer
+runs stay outside CI and record their results in doc/:
 
 | Target | What it runs | Results |
 |---|---|---|
