@@ -51,8 +51,8 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends inverter
 
 * Each unit and slice is a copy of the device that mirrors the line, drain
-* at its usual voltage: 16 loads and tails, the cmfb slices' 20 sinks with
-* the sense tails (56 sink widths), two follower tails.
+* at its usual voltage: 16 loads and tails, the cmfb slices' 20 sinks and
+* the sense tails' 56 sink widths, two follower tails.
 .subckt bias_load vdd dl vbp vbn vbn_cmfb vbnf vss
 xl dl vbp vdd vdd sg13_lv_pmos w=0.6u l=4u m=32
 vdl dl vss 0.7

@@ -93,8 +93,13 @@ def test_stand_in_separates_the_injections():
     assert abs(voltage_pm - true_pm) < 5
 
 
-def test_double_injection_reads_the_loop(tmp_path):
-    output = run_bench(tmp_path, LOOPS)
+@pytest.fixture(scope="module")
+def bench_output(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("cmfb"), LOOPS)
+
+
+def test_double_injection_reads_the_loop(bench_output):
+    output = bench_output
     margins = figures(output, "pm_deg_c")
     crossovers = figures(output, "ugf_mhz_c")
     assert len(margins) == 4 and len(crossovers) == 4, output
@@ -109,9 +114,8 @@ def test_double_injection_reads_the_loop(tmp_path):
     assert sorted(plain) == sorted(margins.values())
 
 
-def test_load_ratio_at_the_crossover(tmp_path):
-    output = run_bench(tmp_path, LOOPS)
-    ratios = figures(output, "load_ratio_c")
+def test_load_ratio_at_the_crossover(bench_output):
+    ratios = figures(bench_output, "load_ratio_c")
     for node, values in LOOPS.items():
         (_, ugf), _ = expected(values)
         _, source, load = impedances(np.array([ugf]), values)
