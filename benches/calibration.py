@@ -9,6 +9,7 @@ node 2's amplitude at the stimulus frequency.
 
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -24,6 +25,8 @@ from model.runs import RunError  # noqa: E402
 
 DECKS = ROOT / "benches" / "calibration"
 COSIM = ROOT / "benches" / "torgm_ctrl_cosim.spice"
+COMPILED = ROOT / "build" / "torgm_ctrl_cosim.vvp"
+COMPILED_PATH = "$ROOT/build/torgm_ctrl_cosim.vvp"
 
 CLOCK = 8e6
 STIMULUS = CLOCK / 4
@@ -145,9 +148,18 @@ def errors(cutoffs_mhz, clock=CLOCK):
             for code, fc in zip(CODES, cutoffs_mhz)]
 
 
-def cosim_text():
-    """The co-simulated controller with the project's root in its paths."""
-    return COSIM.read_text().replace("$ROOT", str(ROOT))
+def cosim_text(folder, compiled=COMPILED):
+    """The co-simulated controller, its compiled netlist copied into the run folder.
+
+    ngspice lowercases the d_cosim model's sim_args, so an absolute path with
+    capitals in it (a clone under mktemp's folder) names no file. The deck
+    takes a lowercase name relative to the run folder instead."""
+    text = COSIM.read_text()
+    if COMPILED_PATH not in text:
+        raise RunError(f"{COSIM}: no {COMPILED_PATH} to replace")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(compiled, folder / "controller.vvp")
+    return text.replace(COMPILED_PATH, "./controller.vvp")
 
 
 def main():
@@ -156,7 +168,8 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     search = run_deck("tran", work / "tran", header, netlist, DECKS,
-                      extra=(("@COSIM@", cosim_text()), ("@STOP@", STOP)), known=REVERSAL)
+                      extra=(("@COSIM@", cosim_text(work / "tran")), ("@STOP@", STOP)),
+                      known=REVERSAL)
     reversals = len(REVERSAL.findall((search / "run.log").read_text(errors="replace")))
     duration, trim, amplitude, spread = search_figures(search / "calibration.txt")
     print(f"reversals = {reversals}")

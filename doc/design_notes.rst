@@ -1414,3 +1414,18 @@ little headroom, and the trim bench's code-3 cutoff at trim 31 falls from
 (trim_reach -7.56% against -6.58%). The search still ends at trim 27, and
 the calibrated cutoff's worst code reads 10.09% against 9.25%
 (cal_cutoff).
+
+Co-simulated controller lost in a clone path with capitals
+----------------------------------------------------------
+A clean-clone CI under a mktemp folder (/tmp/tmp.dthVBtuAbc) failed cal_time
+and cal_cutoff at every corner: each calibration transient ran to the bench's
+20-minute limit. Its log read "/tmp/tmp.dthvbtuabc/torgm/build/
+torgm_ctrl_cosim.vvp: Unable to open input file" and "mismatched
+XSPICE/co-simulator input counts: 7/0". ngspice lowercases the d_cosim
+model's sim_args, and the calibration bench wrote the project's absolute
+root into it, so the controller never started and the analog circuit ran on
+with no clock edges to end the search. Earlier clean clones sat under
+lowercase paths. The testmode deck was not hit, because signoff copies the
+compiled netlist into its run folder under a relative name. The calibration
+bench now does the same: it copies build/torgm_ctrl_cosim.vvp into its
+transient's folder as controller.vvp and names it ./controller.vvp.

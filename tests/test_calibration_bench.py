@@ -152,3 +152,19 @@ def test_errors_follow_the_clock():
 def test_cutoffs_bad_log_fails(log, message):
     with pytest.raises(RunError, match=message):
         calibration.cutoffs(log)
+
+
+def test_cosim_netlist_copied_under_a_lowercase_relative_name(tmp_path):
+    compiled = tmp_path / "Upper" / "torgm_ctrl_cosim.vvp"
+    compiled.parent.mkdir()
+    compiled.write_text("compiled controller\n")
+    folder = tmp_path / "Run" / "tran"
+    text = calibration.cosim_text(folder, compiled)
+    assert 'sim_args=["./controller.vvp"]' in text
+    assert "$ROOT" not in text and str(tmp_path) not in text
+    assert (folder / "controller.vvp").read_text() == "compiled controller\n"
+
+
+def test_cosim_netlist_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        calibration.cosim_text(tmp_path / "tran", tmp_path / "absent.vvp")
