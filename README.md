@@ -145,7 +145,10 @@ took 796 s and the planted faults 134 s. The host sets most of that: the
 calibration transient at tt, the longest single run, took 347 s of
 analysis there against 621 to 840 s in the clean-clone runs of 2ceb507
 (2,065 s) and bffc2b2 (2,356 s) on the days before, and the common-mode
-bench's double injection adds about 18 CPU s a corner. The design notes,
+bench's double injection adds about 18 CPU s a corner. A clean clone of
+fdfc497 under a mktemp folder, beside a copy of the shared lock, took 890 s
+with the same figures (design notes, Co-simulated controller lost in a
+clone path with capitals). The design notes,
 CI time with the start-up on vrep, break the earlier runs down. Longer
 runs stay outside CI and record their results in doc/:
 
